@@ -1,0 +1,58 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all sim test check signoff pending crossings venv clean
+
+all: check
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+venv: $(PYTHON)
+
+# function bench at the typical corner
+sim:
+	$(SIGNOFF) sim signoff/tumra.toml function --corner typical
+
+# measurement code
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole, then the open items
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# block benches at crossings of the ranges, outside CI; the log is committed
+CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowline:ss_cold_1v5 \
+	bias_startup:ss_cold_1v5 bias_startup:ff_hot_1v6 refbuf_loop:ss_cold_1v5 refbuf_loop:ff_hot_1v6 \
+	function:ss_cold_bcs startup:fast_cold
+crossings:
+	@mkdir -p runs
+	@{ echo "# Written by make crossings: signoff sim on crossings/tumra.toml, one bench at one corner."; \
+	  for item in $(CROSSINGS); do \
+	    bench=$${item%%:*}; corner=$${item##*:}; \
+	    echo "## $$bench at $$corner"; \
+	    $(SIGNOFF) sim crossings/tumra.toml $$bench --corner $$corner > build/crossing.log 2>&1; \
+	    echo "exit status $$? (1 where a row is missed)"; \
+	    grep -v '^Not a sign-off' build/crossing.log; \
+	  done; } > runs/crossings.txt; \
+	cat runs/crossings.txt; \
+	if grep -qE 'not measured|exited with|ERROR' runs/crossings.txt; then echo "a crossing run gave no figure"; exit 1; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had no part in it and who
+were given only the requirements and the plan. They worked concrete cases through it by hand
+calculation, nothing was simulated. A second review of the plan later added cases 10 to 13,
+also by reading and hand calculation. The table keeps each failing case, its severity, what
+was done about it and the bench or run that covers it. Rows, corners and limits are the
+specification's as locked in ``signoff/tumra.limits.toml``; project rows are in
+``signoff/tumra.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The reference buffer would carry the error amplifier's idle reference-input current
+       (2 IB). A 5T OTA can give DC current only by unbalancing its pair, which costs
+       nUT ln 5 to ln 7, so vout would sit 59 to 71 mV low at typical and more when hot.
+     - fatal
+     - A PMOS source in the error amplifier, fed from pb_ea, delivers the idle 2 IB into its
+       reference input, so the reference buffer idles with no DC output current.
+     - function_typical, function, dc_error_low. The function bench prints the buffer's idle
+       output current (refbuf_idle_na, and as a share of the design tail).
+   * - 2
+     - The reference buffer can source only its tail beyond idle, so I4 stops at about twice
+       its idle value and vrb follows vout down in a droop. A tail sized for the plan's peak I4
+       breaks both quiescent limits.
+     - fatal
+     - Tail sized for the transient excess only (0.4 uA eco, 6 uA full). IB lowered to 0.1 and
+       1.5 uA. The pull-down current comes from the LCMFB's large-signal gain, not from I4
+       alone.
+     - undershoot, undershoot_eco, quiescent_eco, quiescent_full. The loadstep bench prints
+       the sag of vrb (vrb_sag_mv).
+   * - 3
+     - Phase margin at bleed-only load with 100 pF. With the plan's idle Gm of 33 to 450 uS
+       the margin is 3 to 6 degrees. 45 degrees needs
+       Gm gmp Cg Cout <= (Go Cg + gmp Cgd)^2.
+     - fatal
+     - Small idle Gm (output branch idling at a small fraction of the input currents), Go
+       raised by a shunt source-input device at vfb, slew current from the LCMFB. The error
+       amplifier's file states the inequality with its numbers.
+     - phase_margin at every corner, both modes, 10 and 100 pF, loads from bleed-only up.
+   * - 4
+     - The LCMFB triode gate stack at slow_cold (VGS of M6 plus VTH of the triode device with
+       body effect) reaches 1.6 to 1.7 V, so the replica clamps and R rises 3 to 80 times.
+     - serious
+     - M6 and M7 deep in weak inversion, the triode device short and wide, its replica
+       holding R times IB, and an rhigh in parallel bounding R.
+     - phase_margin and low_line at slow_cold. The error amplifier's shortest bench at 1.5
+       and 1.6 V, ss, -40 C, outside CI (``make crossings``).
+   * - 5
+     - The loops could not be broken: the buffer tied its own feedback inside the cell and
+       the top tied vfb to vout.
+     - serious
+     - tumra_core brings out vfb, fb_ref, the error amplifier's reference input and the
+       bias supply; tumra ties them.
+     - stability and refbuf_loop run at every corner on tumra_core.
+   * - 6
+     - Bleed sized at the wrong 125 C case. With ff transistors and wcs rhigh the plan
+       expected 4.5 to 6.6 uA of pass leakage against 3.5 uA of bleed.
+     - serious
+     - Leakage simulated at 1.3 V across the pass device. The kit gives 0.28 uA at fast_hot,
+       far below the plan's estimate from the 3.3 V test condition, so the bleed (3.2 uA at
+       typical) keeps its size and the pass device its length.
+     - bleed_margin (leakage bench) at every corner, and the ff, 125 C, wcs crossing outside
+       CI (``make crossings``).
+   * - 7
+     - CI time. About 400 runs, 300 of them dcerror, would exceed the time limit as
+       transients.
+     - serious
+     - dcerror is a DC load sweep from the operating point, and no planted fault aims at it.
+     - The CI log's wall time.
+   * - 8
+     - The pass device met 30 mA at 1.5 V, slow_hot, only with its gate at 0.1 V.
+     - minor
+     - Sized with the gate at 0.25 V: 3.6 mm gives 33 to 34 mA at ss, 1.5 V, both
+       temperatures.
+     - low_line at slow_hot and slow_cold.
+   * - 9
+     - The quiescent table left out the LCMFB replica's current.
+     - minor
+     - Added to the budget.
+     - quiescent_eco, quiescent_full.
+   * - 10
+     - No bench measured the overshoot when 30 mA is released. A slow gate pull-up lets the
+       pass device dump tens of pC into vout, about 0.45 V on 100 pF.
+     - serious
+     - The loadstep bench also releases the load with a 1 us edge and prints overshoot_mv.
+     - release_overshoot (project row, 350 mV, both modes, 10 and 100 pF).
+   * - 11
+     - One fixed rhigh across each LCMFB resistor cannot bound R in both modes, since R must
+       be 15 times larger in eco.
+     - serious
+     - An eco-sized rhigh stays in place and a full-mode rhigh is switched in parallel by
+       mode_full through an hv NMOS.
+     - phase_margin, undershoot and undershoot_eco, both modes.
+   * - 12
+     - Signed figures let dropout and an optimistic model pass: a fall of vout at 1.5 V gives
+       a negative shift below the 1 % limit, as does a model that reads low.
+     - serious
+     - shift_pct is a magnitude. The model's undershoot_error_pct will be a magnitude too.
+     - tests/test_measure.py (a dropout of -8.3 % reads 8.3 %), low_line.
+   * - 13
+     - Full-mode phase margin is worst near 40 uA of load, not at bleed-only load, where
+       gmp = Go Cg / Cgd.
+     - serious
+     - The stability bench sweeps the load with 3 points a decade from bleed-only to 3 or
+       30 mA and reports the worst margin.
+     - phase_margin.
+
+Not found faulty in the first review: the gate charge, the line-step gate tracking, settling
+after a 1.32 V start-up peak, and the bleed's rhigh area. Not reviewed: start-up overshoot in
+detail, the bias block's own start-up, layout.

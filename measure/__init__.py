@@ -1,0 +1,1 @@
+"""Figures of the TUMRA benches, from ngspice binary raw files."""

@@ -1,0 +1,190 @@
+import os
+
+from . import figures
+from . import raw
+
+TARGET = 1.2
+
+
+def _path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise figures.FigureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def _transient(name):
+    plot = raw.read_one(_path(name))
+    if not plot.name.lower().startswith("transient"):
+        raise figures.FigureError(f"{name} holds '{plot.name}', not a transient")
+    return plot
+
+
+def _parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise figures.FigureError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+# FUNCTION
+# plateaus end at 150, 300 and 450 us (function.sp), each judged on its last 10 us
+FUNCTION_PLATEAUS = (150e-6, 300e-6, 450e-6)
+FUNCTION_WINDOW = 10e-6
+REFBUF_DESIGN_TAIL = {"full": 6e-6, "eco": 0.4e-6}
+
+
+def function(plot):
+    time = plot["time"]
+    errors = []
+    results = {}
+    for mode in ("full", "eco"):
+        vout = plot[f"v(vout{mode})"]
+        for end in FUNCTION_PLATEAUS:
+            level = figures.average(time, vout, end - FUNCTION_WINDOW, end)
+            errors.append(abs(level - TARGET))
+        idle = figures.average(time, plot[f"i(vsense{mode})"],
+                               FUNCTION_PLATEAUS[0] - FUNCTION_WINDOW, FUNCTION_PLATEAUS[0])
+        results[f"refbuf_idle_na_{mode}"] = idle * 1e9
+        results[f"refbuf_idle_pct_{mode}"] = 100.0 * abs(idle) / REFBUF_DESIGN_TAIL[mode]
+    results["error_mv"] = figures.worst_high(errors) * 1e3
+    return results
+
+
+# LOADSTEP
+# step at 100 us, release at 200 us, 1 us edges, run ends at 300 us (loadstep.sp)
+def loadstep(plot):
+    time, vout = plot["time"], plot["v(vout)"]
+    vrb = plot["v(xdut.vrb)"]
+    before = figures.average(time, vout, 90e-6, 100e-6)
+    loaded = figures.average(time, vout, 190e-6, 200e-6)
+    reference_before = figures.average(time, vrb, 90e-6, 100e-6)
+    return {
+        "undershoot_mv": figures.undershoot(time, vout, before, 100e-6, 200e-6) * 1e3,
+        "overshoot_mv": figures.overshoot(time, vout, loaded, 200e-6, 300e-6) * 1e3,
+        "vrb_sag_mv": figures.undershoot(time, vrb, reference_before, 100e-6, 200e-6) * 1e3,
+    }
+
+
+# QUIESCENT
+def quiescent(plot):
+    time = plot["time"]
+    results = {}
+    for mode in ("full", "eco"):
+        # the supply source delivers negative current
+        current = -figures.average(time, plot[f"i(vsupply{mode})"], 250e-6, 300e-6)
+        results[f"{mode}_ua"] = current * 1e6
+    return results
+
+
+# LOWLINE
+# 30 mA from 51 us; 2.0 V judged at 140 to 150 us, 1.5 V at 290 to 300 us (lowline.sp)
+def lowline(plot):
+    time, vout = plot["time"], plot["v(vout)"]
+    high = figures.average(time, vout, 140e-6, 150e-6)
+    low = figures.average(time, vout, 290e-6, 300e-6)
+    return {"shift_pct": figures.shift_pct(low, high), "vout_high_v": high, "vout_low_v": low}
+
+
+# LINESTEP
+# steps at 150 us up and 250 us down, run ends at 350 us (linestep.sp)
+def linestep(plot):
+    time, vout = plot["time"], plot["v(vout)"]
+    settled = figures.average(time, vout, 140e-6, 150e-6)
+    return {"deviation_mv": figures.deviation(time, vout, settled, 150e-6, 350e-6) * 1e3}
+
+
+# STARTUP
+def startup(plot):
+    time, vout = plot["time"], plot["v(vout)"]
+    return {
+        "settle_us": figures.settle_time(time, vout, TARGET, 0.02 * TARGET, 0.0) * 1e6,
+        "peak_v": figures.highest(time, vout, time[0], time[-1]),
+    }
+
+
+# BIAS STARTUP
+def bias_startup(plot):
+    time = plot["time"]
+    current = plot["i(vsensebias)"]
+    settled = figures.average(time, current, 70e-6, 80e-6)
+    if settled <= 0:
+        raise figures.FigureError("the bias draws no current at the end of the run")
+    return {
+        "settle_us": figures.settle_time(time, current, settled, 0.05 * settled, 0.0) * 1e6,
+        "current_ua": settled * 1e6,
+    }
+
+
+# DCERROR
+def dcerror(plot):
+    vout = plot["v(vout)"]
+    errors = [value - TARGET for value in vout]
+    return {"high_mv": figures.worst_high(errors) * 1e3, "low_mv": figures.worst_low(errors) * 1e3}
+
+
+# LOOPS
+def _loop_margins(plots, driver):
+    if len(plots) % 3 or not plots:
+        raise figures.FigureError(f"{len(plots)} plots, expected operating point and two injections per load")
+    margins = []
+    for start in range(0, len(plots), 3):
+        operating, voltage_plot, current_plot = plots[start:start + 3]
+        if not operating.name.lower().startswith("operating point"):
+            raise figures.FigureError(f"plot {start} is '{operating.name}', not an operating point")
+        level = operating["v(vout)"][0]
+        if abs(level - TARGET) > 0.1:
+            raise figures.FigureError(f"operating point has vout at {level:.3f} V, not regulating")
+        frequency = [value.real for value in voltage_plot["frequency"]]
+
+        def rows(plot):
+            return list(zip(plot[f"v({driver})"], plot["v(inject)"], plot["i(vinject)"], plot["i(vsense)"]))
+
+        gains = figures.loop_gain(rows(voltage_plot), rows(current_plot))
+        margins.append(figures.phase_margin(frequency, gains))
+    return margins
+
+
+def stability(plots):
+    margins = _loop_margins(plots, "vout")
+    return {"pm_deg": figures.worst_low(margins)}
+
+
+def refbuf_loop(plots):
+    margins = _loop_margins(plots, "vrb")
+    return {"pm_deg": figures.worst_low(margins)}
+
+
+TRANSIENT = {
+    "function": ("function.raw", function),
+    "loadstep": ("loadstep.raw", loadstep),
+    "quiescent": ("quiescent.raw", quiescent),
+    "lowline": ("lowline.raw", lowline),
+    "linestep": ("linestep.raw", linestep),
+    "startup": ("startup.raw", startup),
+    "bias_startup": ("bias_startup.raw", bias_startup),
+}
+SWEEP = {
+    "dcerror": ("dcerror.raw", dcerror),
+}
+LOOPS = {
+    "stability": ("stability.raw", stability),
+    "refbuf_loop": ("refbuf_loop.raw", refbuf_loop),
+}
+NAMES = sorted(list(TRANSIENT) + list(SWEEP) + list(LOOPS))
+
+
+def measure(bench):
+    if bench in TRANSIENT:
+        name, function_ = TRANSIENT[bench]
+        return function_(_transient(name))
+    if bench in SWEEP:
+        name, function_ = SWEEP[bench]
+        plot = raw.read_one(_path(name))
+        if not plot.name.lower().startswith("dc"):
+            raise figures.FigureError(f"{name} holds '{plot.name}', not a DC sweep")
+        return function_(plot)
+    if bench in LOOPS:
+        name, function_ = LOOPS[bench]
+        return function_(raw.read(_path(name)))
+    raise figures.FigureError(f"no bench {bench}; known: {', '.join(NAMES)}")

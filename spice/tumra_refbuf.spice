@@ -1,0 +1,18 @@
+.subckt tumra_refbuf vin vss vref fb_ref nb_ref vrb
+
+* TAIL
+* four fingers of the nb_ref unit, 4 IB
+xtail tail nb_ref vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* INPUT PAIR
+* 40 squares each, VGS 0.79 V at 2 IB, ss, -40 C
+* Keep L at 2 um. At 1 um the offset that follows vin doubles to about 5 mV at 2.5 V.
+xinp mirror vref tail vss sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xinn vrb fb_ref tail vss sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+
+* MIRROR LOAD
+* 20 squares each, VSG 0.84 V at 2 IB, ss, -40 C
+xload mirror mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xout vrb mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+.ends tumra_refbuf

@@ -1,0 +1,136 @@
+# TUMRA
+
+TUMRA is an output-capacitorless low-dropout regulator for IHP SG13G2. It takes a 1.6 to 2.5 V
+rail down to 1.2 V for a noisy analog or RF domain, with only 10 to 100 pF on its output, from
+-40 to 125 C. A static pin selects eco mode (loads up to 3 mA, a few uA of quiescent current)
+or full mode (loads up to 30 mA). The error amplifier is a class-AB current-mode
+transconductance amplifier whose triode-MOS local common-mode feedback makes its output
+current grow super-linearly with the input error, so it idles at a small tail current yet
+slews the pass gate hard both ways. The loop runs at unity gain with no compensation
+capacitor.
+
+```
+  vin ──┬──────────────┬──────────────────┬────────────────┐
+        │              │                  │                │
+   ┌────┴────┐   ┌─────┴─────┐    ┌───────┴───────┐   ┌────┴─────┐
+eco│ bias    │nb │ refbuf    │vrb │ ea  (CTA,     │gate│ pass    │
+──►│ beta-   ├──►│ 5T OTA,   ├───►│ LCMFB, class  ├───►│ hv PMOS ├──┬──► vout
+   │ multipl.│   │ unity gain│    │ AB)           │    └─────────┘  │
+   │ mode    ├──────────────────► │        vfb ◄──┼─────────────────┤
+   └─────────┘ nb_ea pb_ea mode_*   └───────────────┘            ┌───┴───┐
+  vref (1.2 V) ──► refbuf                                       │ bleed │ rhigh
+                                                                └───┬───┘
+  vss ──────────────────────────────────────────────────────────────┘
+```
+
+Every device is sg13_hv (any node may see the full rail) or the kit's rhigh. All blocks are
+hand-written SPICE and are simulated as schematics with junction areas and estimated wire
+loads. None is drawn yet.
+
+## Results
+
+Figures from `signoff run signoff/tumra.toml` on 2026-12-24, every block simulated as a
+schematic with estimated wire loads (no figure comes from an extracted layout or the model
+yet). The verdict of that run is SIGNOFF OPEN once the pending list is counted: every row that
+is not met stands in `signoff/pending` with its reason. Worst is over the five locked corners
+(typical; slow_cold and slow_hot at ss, 1.6 V, wcs passives; fast_cold and fast_hot at ff,
+2.5 V, bcs passives) and the row's conditions.
+
+| Row | Limit | Typical | Worst (where) | Status |
+|---|---|---|---|---|
+| function_typical | at most 40 mV | 3.99 mV | 3.99 mV (typical) | met |
+| function | at most 40 mV | 3.99 mV | 7.23 mV (slow_hot) | met |
+| undershoot | at most 350 mV | 1143 mV | 1195 mV (slow_cold) | pending |
+| undershoot_eco (stretch) | at most 300 mV | 1153 mV | 1179 mV (slow_hot) | missed, stretch |
+| phase_margin | at least 45 deg | 61.3 deg | 57.8 deg (fast_cold, full, 100 pF) | met |
+| refbuf_phase_margin | at least 60 deg | 114.1 deg | 111.2 deg (slow_cold, eco) | met |
+| low_line | at most 1 % | 0.30 % | 43.9 % (slow_cold) | pending |
+| line_step | at most 100 mV | 336 mV | 1416 mV (slow_cold, 100 pF) | pending |
+| dc_error_high (3 sigma, 30 samples) | at most 40 mV | 23.8 mV | 42.1 mV (slow_cold, eco) | pending |
+| dc_error_low (3 sigma, 30 samples) | at least -40 mV | -27.8 mV | -996 mV (slow_cold, eco) | pending |
+| startup_settle | at most 50 us | 34.4 us | 46.6 us (slow_cold, eco, 100 pF) | met |
+| startup_peak | at most 1.32 V | 1.520 V | 1.535 V (fast_cold, eco, 100 pF) | pending |
+| bias_startup | at most 20 us | 11.0 us | 11.8 us (slow_cold, eco) | met |
+| quiescent_eco | at most 8 uA | 5.12 uA | typical only | met |
+| quiescent_full | at most 60 uA | 28.1 uA | typical only | met |
+| model_agreement | at most 20 % | not built | | pending |
+| psrr_10k (stretch) | at least 40 dB | not built | | pending |
+| ea_area, bias_area (stretch) | reported | not drawn | | pending |
+| release_overshoot (project) | at most 350 mV | 304 mV | 1589 mV (slow_cold, full, 10 pF) | pending |
+| bleed_margin (project) | at least 1.2 | 20565 | 19.0 (fast_hot) | met |
+
+Other figures of the same run: the pass device leaks 0.28 uA at fast_hot with 1.3 V across it,
+against 5.3 uA of bleed. The reference buffer's idle output current is -61 nA in full mode
+(1.0 % of its 6 uA design tail) and 1.5 nA in eco (0.4 % of 0.4 uA).
+
+## Blocks
+
+| Cell | File | Ports | Function |
+|---|---|---|---|
+| tumra_bias | spice/tumra_bias.spice | vin vss eco nb_ref nb_ea pb_ea mode_eco mode_full | Weak-inversion beta multiplier with rhigh and a start-up leg, mode-switched mirror legs (IB 0.1 uA eco, 1.5 uA full at typical), two inverters buffering eco |
+| tumra_refbuf | spice/tumra_refbuf.spice | vin vss vref fb_ref nb_ref vrb | 5T OTA in unity gain, tail 4 IB, idles with no DC output current |
+| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB, source inputs, shunt conductance at vfb, mode-switched LCMFB resistors |
+| tumra_pass | spice/tumra_pass.spice | vin gate vout | sg13_hv_pmos 3.6 mm / 0.45 um in 360 fingers |
+| tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 3.2 uA at 1.2 V typical |
+| tumra_core | spice/tumra.spice | vin vss vref eco vout vfb vrb vrb_ea fb_ref vin_bias | The five blocks and the wire loads between them, with both loops and the bias supply brought out for benches |
+| tumra | spice/tumra.spice | vin vss vref eco vout | tumra_core with its loops closed |
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vin | supply | 1.6 to 2.5 V (1.5 V for the low-line row) | input rail |
+| vss | ground | 0 V | ground and substrate |
+| vref | input | 1.2 V | reference from the SoC, gate load only |
+| eco | input | 0 or vin, static | high selects eco mode |
+| vout | output | 1.2 V, 0 to 30 mA (eco 3 mA) | regulated output, 10 to 100 pF |
+
+## Tools and set-up
+
+The project needs:
+
+- `signoff`, the sign-off command installed on the machine. It judges every row of the
+  specification at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+  means that everything that failed is on the pending list, `signoff/pending`.
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `PDK_ROOT`.
+- Python 3 with venv. `make` builds `build/venv` with pytest for the measurement tests. The
+  measurement code itself uses only the standard library.
+
+Two commands do all the set-up:
+
+- `make sim` runs the function bench at the typical corner.
+- `make check` is the test command that CI runs (`.ci/run` installs what is missing and calls
+  it). It runs the measurement tests, then `signoff run` whole on each configuration in
+  `signoff/`, then prints `signoff/pending`.
+
+`make crossings` runs block benches at crossings of the specification's ranges (slow and cold
+at 1.5 V, fast and hot at low supply, transistors against passives) outside CI and writes
+`runs/crossings.txt`.
+
+## Benches
+
+Plain ngspice decks in `benches/`, one per bench named in `signoff/tumra.limits.toml`. Each
+feeds vin through 0.1 ohm, vref through 10 kohm and eco through 1 kohm. Loads are current
+sinks with 1 us edges and 0.1 V of compliance (exact above 0.3 V), so that a collapsed output
+stops drawing as a real load would. Each deck writes a raw file of the nodes it measures, and
+`python3 -m measure BENCH` (in `measure/`) prints the figures. The measurement code has short
+tests in `tests/` on decks with known answers in `tests/cases/`.
+
+| Bench | Prints | Method |
+|---|---|---|
+| function | error_mv, refbuf_idle_na_*, refbuf_idle_pct_* | transient, both modes, largest error on the last 10 us of three load plateaus each |
+| loadstep | undershoot_mv, overshoot_mv, vrb_sag_mv | 0 to 30 mA (eco 3 mA) at 100 us and back at 200 us, 1 us edges |
+| stability | pm_deg | Middlebrook double injection at vfb on tumra_core, worst over 13 (eco) or 16 (full) loads from bleed-only up, 3 a decade |
+| refbuf_loop | pm_deg | the same at fb_ref, at no load, a tenth of full load and full load |
+| lowline | shift_pct (a magnitude) | 30 mA, full mode, vin 2.0 V then 1.5 V |
+| linestep | deviation_mv | 30 mA, full mode, vin 1.6 to 2.5 V and back with 1 us edges |
+| dcerror | high_mv, low_mv | DC load sweep from the operating point, 31 points |
+| startup | settle_us, peak_v | 10 us vin ramp with vref already at 1.2 V, no load |
+| bias_startup | settle_us | bias supply current within 5 % of its settled value, 10 us ramp |
+| quiescent | eco_ua, full_ua | input current with no load, mean over 250 to 300 us of a transient |
+| leakage | leak_ua, bleed_ua, bleed_ratio | pass device off with 1.3 V across it, bleed at 1.2 V |
+
+## Documents
+
+- `doc/design_review.rst`: the design review's cases, fixes and the benches that cover them.
+- `doc/failures.md`: design failures met, with cause and fix.

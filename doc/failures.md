@@ -1,0 +1,71 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix.
+
+## Reference buffer loop gain below one in full mode
+
+The input pair at 10 squares ran in moderate inversion at 2 IB, and its transconductance fell
+below the conductance that the error amplifier's source input presents at vrb. The mid-band
+loop gain was 0.86, so the only unity crossing was far below the band. The pair went to 40
+squares (80u/2u), which puts it in weak inversion and gives a mid-band gain of 1.1 to 1.6.
+
+## Reference buffer offset following vin
+
+At L = 1 um the two input devices' different drain voltages moved the offset by up to 6.7 mV
+at fast_hot as vin rose. L = 2 um halved it to within 2.8 mV over the corners. The mirror's L
+made almost no difference.
+
+## Bias start-up too slow
+
+The first start-up leg injected current into the core's NMOS node and released early, leaving
+the core to slew about 2 pF on its PMOS gate with 0.06 uA. Start-up took 24 to 25 us at
+typical against the 20 us limit. The kick now pulls the PMOS gate to vss, and the core's
+mirror units shrank (PMOS 4u/4u to 2u/2u, NMOS 4u/4u to 2u/4u). Settling is now 10.9 us.
+
+## Bias start-up leg stuck on at ff, -40 C, 2.5 V, wcs rhigh
+
+At that crossing the core current is lowest (0.05 uA) and the four-unit sense device could
+sink only 0.2 uA against the 0.33 uA start-up pull-up. The kick node sat at 0.53 V and the
+currents still moved at 60 us. The sense device went to 32 core units (16u/1u), which holds the
+kick node at 16 mV.
+
+## Error amplifier limit cycle at bleed-only load
+
+With R IB at 100 mV and a 1:88 output copy, the loop limit-cycled at 150 kHz with 60 mV of
+swing. The gate wound up to vin while the error built, then both output devices slammed. R IB
+went down to 33 mV and a shared source resistor now caps the output current.
+
+## Error amplifier DC gain too low
+
+With L = 0.5 um output devices, the output resistance at tens of nA (Early voltage near 2 V)
+left 8 mV of error at 10 mA. L went to 1 um.
+
+## Error amplifier oscillation during the 30 mA step
+
+During the step the amplifier swung 50 to 100 uA at 15 MHz. Holding a DC current on the gate
+showed that the loop's phase margin goes negative once the amplifier delivers more than about
+3 uA, because its large-signal transconductance then far exceeds the idle value that the
+stability bound allows. The shared source resistor, smaller M6/M7 and a lower R stopped it,
+at the cost of the undershoot row (about 1.1 V against 350 mV).
+
+## Eco limit cycle after start-up
+
+In eco mode the gate wound up to vin under a 35 to 40 uA pull-up after start-up. A 170 kohm
+source resistor in eco mode caps the output current there.
+
+## Operating point at full load with an ideal current sink
+
+With an ideal 30 mA sink the operating point of the stability and DC benches found vout at
+-1.9 V, and transients after a step collapsed to negative vout with the input devices' junctions
+forward biased. The bench loads are now current sinks with 0.1 V of compliance, exact above
+0.3 V, as a real load stops drawing at 0 V.
+
+## Latched state with vout at 0 V
+
+At slow_cold a 0 to 30 mA step at 2.0 V pulls vout to 0 V and the loop never recovers, and in
+2 of 30 eco mismatch samples at slow_cold the DC sweep falls into the same state at 0.1 mA.
+With vfb at 0 V, the input device M1 conducts in reverse from its drain (0.45 V) into vfb and
+carries all of I4, so M6 and M7 see almost no differential current and the output stays
+balanced with the gate near vin. vrb also sags to 0.64 V because M4 draws more than the
+reference buffer's tail. Not fixed yet; the low_line, line_step, dc_error and release rows at
+slow_cold fail from it and are pending.
