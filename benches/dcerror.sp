@@ -15,6 +15,9 @@ vload level 0 dc 0
 bload vout 0 i = v(level) * tanh(v(vout) / 0.1)
 xdut vin 0 vref eco vout tumra
 
+* started state for the operating point, since the sweep must not begin from a stalled loop
+.nodeset v(vout)=1.2 v(xdut.vrb)=1.2
+
 .control
 save v(vout)
 let load_step = load_max / 30

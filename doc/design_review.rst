@@ -51,7 +51,9 @@ specification's as locked in ``signoff/tumra.limits.toml``; project rows are in
        body effect) reaches 1.6 to 1.7 V, so the replica clamps and R rises 3 to 80 times.
      - serious
      - M6 and M7 deep in weak inversion, the triode device short and wide, its replica
-       holding R times IB, and an rhigh in parallel bounding R.
+       holding R times IB, and an rhigh in parallel bounding R. The stack still reaches
+       1.46 V at 1.5 V, ss, -40 C in full mode (1.33 V in eco), so there the replica clamps
+       and the rhigh bounds R.
      - phase_margin and low_line at slow_cold. The error amplifier's shortest bench at 1.5
        and 1.6 V, ss, -40 C, outside CI (``make crossings``).
    * - 5
@@ -115,5 +117,88 @@ specification's as locked in ``signoff/tumra.limits.toml``; project rows are in
      - phase_margin.
 
 Not found faulty in the first review: the gate charge, the line-step gate tracking, settling
-after a 1.32 V start-up peak, and the bleed's rhigh area. Not reviewed: start-up overshoot in
-detail, the bias block's own start-up, layout.
+after a 1.32 V start-up peak, and the bleed's rhigh area. Not reviewed there: start-up
+overshoot in detail, the bias block's own start-up, layout.
+
+Review of the built changes
+---------------------------
+
+The first cut departs from the plan in its error amplifier (R IB of 33 mV, 1:25 output copies
+with a shared source resistor that caps the output current, a permanent eco rhigh and a
+switched full-mode rhigh in each LCMFB resistor), in tumra_core's ports (vrb_ea and vin_bias
+brought out), in the bench loads (current sinks with 0.1 V of compliance), in the bias
+current's spread over corners (0.5 to 2.55 times typical) and in the pass device (3.6 mm).
+These changes went to one reviewer who had no part in them, with the requirements, the plan,
+the first review and the built files. The reviewer worked cases by hand and with short
+simulations at one corner on copies of the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - At slow_cold a 0 to 30 mA step collapses vout to 0 V. M1's well sits at vfb, so M1
+       conducts in reverse from its drain into vfb and takes 3.82 of the 3.89 uA of I4. The
+       gate stays high and the loop latches. The same state gave low_line 43.9 % and
+       line_step 1416 mV at slow_cold.
+     - fatal
+     - The wells of M1, M3 and the shunt device moved to vrb. The step recovers, low_line at
+       slow_cold is 0.21 %.
+     - loadstep, lowline, linestep and dcerror at slow_cold.
+   * - 15
+     - The pull-down is limited by what can feed vrb. I4 can reach only about 5 IB, so M8
+       peaks at 5.9 uA at typical and 2.6 uA at slow_cold, never reaching the 15 uA cap,
+       while about 40 uA is needed within 48 ns of the 30 mA/us edge.
+     - fatal
+     - None in this first cut. It needs a class-AB source for the reference input or a
+       transient-only pull-down path, a change of architecture that gets its own review.
+     - undershoot (pending), loadstep's vrb_sag_mv.
+   * - 16
+     - Too little pull-down at small error: 0.2 to 0.6 uA at 100 to 150 mV, so the falling
+       line step dips 336 mV at typical. R IB of 100 mV would triple the idle Gm past the
+       stability bound.
+     - serious
+     - None yet, same fix as 15.
+     - line_step (pending).
+   * - 17
+     - Eco release overshoot of 373 and 385 mV at slow_hot, the pull-up stopping at 3.4 uA.
+     - serious
+     - After the well fix of 14 the same run gives 287 mV at worst, within 350 mV. The eco
+       source resistor was left as it is.
+     - release_overshoot at slow_hot, eco.
+   * - 18
+     - Eco start-up peak of 1.535 V at fast_cold, with the gate lagging the ramp under a
+       2.7 uA pull-up.
+     - serious
+     - After the well fix of 14 the worst peak is 1.397 V (slow_cold, full, 10 pF) and eco
+       peaks are 1.33 to 1.37 V. Not fixed further. A larger eco pull-up or a soft start on
+       vrb is the next step.
+     - startup_peak (pending).
+   * - 19
+     - The dcerror sweep started from a bare operating point that needed the transient
+       fallback, and two slow_cold eco samples swept into the latched state, giving
+       dc_error_low of -996 mV and raising dc_error_high's sigma.
+     - serious
+     - The deck gives a nodeset at 1.2 V for vout and vrb, and the measurement fails a sweep
+       whose first point is more than 0.1 V from 1.2 V. With the fix of 14 every sample
+       regulates (worst -25.4 mV, 3 sigma).
+     - dc_error_high, dc_error_low. tests/test_measure.py (a stalled start fails).
+   * - 20
+     - low_line and line_step would accept an output that never regulated, since two collapsed
+       levels can lie within 1 % of each other.
+     - minor
+     - lowline, linestep and loadstep fail when the level before the step is more than 0.1 V
+       from 1.2 V.
+     - tests/test_measure.py (a collapsed low-line case fails).
+
+Checked and found sound in that review: the top level's ties, the compliance load (0.5 % low at
+0.3 V, exact above 0.5 V, no effect on the AC results), the triode-gate replica at 1.5 and
+1.6 V with IB at half its typical value, the leakage against the bleed, start-up into a 30 mA
+load at slow_cold, and the CPU time (longest run 29 s, the spec stage 248 s). Not reviewed
+there: the crossings, the reference buffer loop beyond its figures, noise, PSRR, the model and
+layout.

@@ -20,11 +20,11 @@ def _transient(name):
     return plot
 
 
-def _parameter(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise figures.FigureError(f"SIGNOFF_{name.upper()} is not set")
-    return value
+def _regulating(level, where):
+    """A figure taken against a level that never regulated would judge nothing."""
+    if abs(level - TARGET) > 0.1:
+        raise figures.FigureError(f"vout is {level:.3f} V {where}, so the output is not regulating")
+    return level
 
 
 # FUNCTION
@@ -56,8 +56,8 @@ def function(plot):
 def loadstep(plot):
     time, vout = plot["time"], plot["v(vout)"]
     vrb = plot["v(xdut.vrb)"]
-    before = figures.average(time, vout, 90e-6, 100e-6)
-    loaded = figures.average(time, vout, 190e-6, 200e-6)
+    before = _regulating(figures.average(time, vout, 90e-6, 100e-6), "before the step")
+    loaded = _regulating(figures.average(time, vout, 190e-6, 200e-6), "before the release")
     reference_before = figures.average(time, vrb, 90e-6, 100e-6)
     return {
         "undershoot_mv": figures.undershoot(time, vout, before, 100e-6, 200e-6) * 1e3,
@@ -81,7 +81,7 @@ def quiescent(plot):
 # 30 mA from 51 us; 2.0 V judged at 140 to 150 us, 1.5 V at 290 to 300 us (lowline.sp)
 def lowline(plot):
     time, vout = plot["time"], plot["v(vout)"]
-    high = figures.average(time, vout, 140e-6, 150e-6)
+    high = _regulating(figures.average(time, vout, 140e-6, 150e-6), "at 2.0 V input")
     low = figures.average(time, vout, 290e-6, 300e-6)
     return {"shift_pct": figures.shift_pct(low, high), "vout_high_v": high, "vout_low_v": low}
 
@@ -90,7 +90,7 @@ def lowline(plot):
 # steps at 150 us up and 250 us down, run ends at 350 us (linestep.sp)
 def linestep(plot):
     time, vout = plot["time"], plot["v(vout)"]
-    settled = figures.average(time, vout, 140e-6, 150e-6)
+    settled = _regulating(figures.average(time, vout, 140e-6, 150e-6), "before the line step")
     return {"deviation_mv": figures.deviation(time, vout, settled, 150e-6, 350e-6) * 1e3}
 
 
@@ -119,6 +119,7 @@ def bias_startup(plot):
 # DCERROR
 def dcerror(plot):
     vout = plot["v(vout)"]
+    _regulating(vout[0], "at the operating point the sweep starts from")
     errors = [value - TARGET for value in vout]
     return {"high_mv": figures.worst_high(errors) * 1e3, "low_mv": figures.worst_low(errors) * 1e3}
 

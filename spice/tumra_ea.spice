@@ -21,18 +21,20 @@ xmfeed2 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
 xm2 shift_ref shift_ref vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
-xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
+xm3 shift_fb shift_fb vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
-xm1 up shift_ref vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
+* The devices with their source at vfb have their well at vrb. With the well at vfb, a
+* collapsed vout let M1 conduct in reverse from up into vfb, and the loop latched at 0 V.
+xm1 up shift_ref vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
 * SHUNT CONDUCTANCE AT VFB
 * 4x input device, 4 IB of source-input conductance for Go
-xmshunt vss shift_ref vfb vfb sg13_hv_pmos w=180u l=0.5u ng=16 as=37.58p ad=34.2p ps=209.2u pd=186.1u
+xmshunt vss shift_ref vfb vrb sg13_hv_pmos w=180u l=0.5u ng=16 as=37.58p ad=34.2p ps=209.2u pd=186.1u
 
 * LCMFB CORE
 * 100 squares, deep weak inversion keeps the triode gate stack low

@@ -41,6 +41,12 @@ def test_lowline_dropout_counts_as_shift(run_folder):
     assert results["shift_pct"] == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
 
 
+def test_lowline_collapsed_output_fails(run_folder):
+    simulate("lowline_collapsed.sp", run_folder)
+    with pytest.raises(figures.FigureError, match="not regulating"):
+        benches.measure("lowline")
+
+
 def test_startup_settle_and_peak(run_folder):
     simulate("startup_known.sp", run_folder)
     results = benches.measure("startup")
@@ -105,6 +111,17 @@ def test_dcerror_picks_both_ends(tmp_path, monkeypatch):
     for results in (rising, falling):
         assert results["high_mv"] == pytest.approx(15.0)
         assert results["low_mv"] == pytest.approx(-10.0)
+
+
+def test_dcerror_stalled_start_fails():
+    class Sweep:
+        name = "DC transfer characteristic"
+
+        def __getitem__(self, key):
+            return [0.0002, 1.2, 1.2]
+
+    with pytest.raises(figures.FigureError, match="not regulating"):
+        benches.dcerror(Sweep())
 
 
 def test_phase_margin_takes_worst_crossing():

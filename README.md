@@ -29,39 +29,40 @@ loads. None is drawn yet.
 
 ## Results
 
-Figures from `signoff run signoff/tumra.toml` on 2026-12-24, every block simulated as a
-schematic with estimated wire loads (no figure comes from an extracted layout or the model
-yet). The verdict of that run is SIGNOFF OPEN once the pending list is counted: every row that
+Figures from `signoff run signoff/tumra.toml` (the run that `make check` makes) on
+2026-12-24, every block simulated as a schematic with estimated wire loads. No figure comes
+from an extracted layout or from the model yet. The verdict is SIGNOFF OPEN: every row that
 is not met stands in `signoff/pending` with its reason. Worst is over the five locked corners
 (typical; slow_cold and slow_hot at ss, 1.6 V, wcs passives; fast_cold and fast_hot at ff,
-2.5 V, bcs passives) and the row's conditions.
+2.5 V, bcs passives) and over the row's conditions.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| function_typical | at most 40 mV | 3.99 mV | 3.99 mV (typical) | met |
-| function | at most 40 mV | 3.99 mV | 7.23 mV (slow_hot) | met |
-| undershoot | at most 350 mV | 1143 mV | 1195 mV (slow_cold) | pending |
-| undershoot_eco (stretch) | at most 300 mV | 1153 mV | 1179 mV (slow_hot) | missed, stretch |
-| phase_margin | at least 45 deg | 61.3 deg | 57.8 deg (fast_cold, full, 100 pF) | met |
-| refbuf_phase_margin | at least 60 deg | 114.1 deg | 111.2 deg (slow_cold, eco) | met |
-| low_line | at most 1 % | 0.30 % | 43.9 % (slow_cold) | pending |
-| line_step | at most 100 mV | 336 mV | 1416 mV (slow_cold, 100 pF) | pending |
-| dc_error_high (3 sigma, 30 samples) | at most 40 mV | 23.8 mV | 42.1 mV (slow_cold, eco) | pending |
-| dc_error_low (3 sigma, 30 samples) | at least -40 mV | -27.8 mV | -996 mV (slow_cold, eco) | pending |
-| startup_settle | at most 50 us | 34.4 us | 46.6 us (slow_cold, eco, 100 pF) | met |
-| startup_peak | at most 1.32 V | 1.520 V | 1.535 V (fast_cold, eco, 100 pF) | pending |
-| bias_startup | at most 20 us | 11.0 us | 11.8 us (slow_cold, eco) | met |
+| function_typical | at most 40 mV | 3.1 mV | 3.1 mV (typical) | met |
+| function | at most 40 mV | 3.1 mV | 5.9 mV (slow_hot) | met |
+| undershoot | at most 350 mV | 1130 mV | 1161 mV (slow_hot) | pending |
+| undershoot_eco (stretch) | at most 300 mV | 1137 mV | 1174 mV (slow_hot) | missed, stretch |
+| phase_margin | at least 45 deg | 61.1 deg | 57.5 deg (fast_cold, full, 100 pF) | met |
+| refbuf_phase_margin | at least 60 deg | 124.4 deg | 123.1 deg (slow_cold, eco) | met |
+| low_line | at most 1 % | 0.30 % | 0.40 % (fast_hot) | met |
+| line_step | at most 100 mV | 316 mV | 316 mV (typical, 10 pF) | pending |
+| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 19.9 mV | 24.2 mV (fast_cold, full) | met |
+| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -23.0 mV | -25.4 mV (slow_hot, full) | met |
+| startup_settle | at most 50 us | 29.5 us | 34.7 us (slow_cold, eco, 100 pF) | met |
+| startup_peak | at most 1.32 V | 1.339 V | 1.397 V (slow_cold, full, 10 pF) | pending |
+| bias_startup | at most 20 us | 11.0 us | 11.7 us (slow_cold, eco) | met |
 | quiescent_eco | at most 8 uA | 5.12 uA | typical only | met |
 | quiescent_full | at most 60 uA | 28.1 uA | typical only | met |
 | model_agreement | at most 20 % | not built | | pending |
 | psrr_10k (stretch) | at least 40 dB | not built | | pending |
 | ea_area, bias_area (stretch) | reported | not drawn | | pending |
-| release_overshoot (project) | at most 350 mV | 304 mV | 1589 mV (slow_cold, full, 10 pF) | pending |
+| release_overshoot (project) | at most 350 mV | 224 mV | 287 mV (slow_hot, eco, 10 pF) | met |
 | bleed_margin (project) | at least 1.2 | 20565 | 19.0 (fast_hot) | met |
 
 Other figures of the same run: the pass device leaks 0.28 uA at fast_hot with 1.3 V across it,
-against 5.3 uA of bleed. The reference buffer's idle output current is -61 nA in full mode
-(1.0 % of its 6 uA design tail) and 1.5 nA in eco (0.4 % of 0.4 uA).
+against 5.3 uA of bleed. At ff, 125 C with wcs rhigh (`make crossings`, outside CI) it leaks
+0.28 uA against 3.2 uA of bleed. The reference buffer's idle output current at typical is
+-61 nA in full mode (1.0 % of its 6 uA design tail) and 1.5 nA in eco (0.4 % of 0.4 uA).
 
 ## Blocks
 

@@ -62,10 +62,19 @@ forward biased. The bench loads are now current sinks with 0.1 V of compliance, 
 
 ## Latched state with vout at 0 V
 
-At slow_cold a 0 to 30 mA step at 2.0 V pulls vout to 0 V and the loop never recovers, and in
-2 of 30 eco mismatch samples at slow_cold the DC sweep falls into the same state at 0.1 mA.
-With vfb at 0 V, the input device M1 conducts in reverse from its drain (0.45 V) into vfb and
-carries all of I4, so M6 and M7 see almost no differential current and the output stays
-balanced with the gate near vin. vrb also sags to 0.64 V because M4 draws more than the
-reference buffer's tail. Not fixed yet; the low_line, line_step, dc_error and release rows at
-slow_cold fail from it and are pending.
+At slow_cold a 0 to 30 mA step at 2.0 V pulled vout to 0 V and the loop never recovered, and in
+2 of 30 eco mismatch samples at slow_cold the DC sweep fell into the same state at 0.1 mA.
+The devices with their source at vfb (M1, M3 and the shunt device) had their well at vfb. With
+vfb at 0 V, M1 conducted in reverse from its drain (0.45 V) into vfb and carried almost all of
+I4, so M6 and M7 saw almost no differential current and the gate stayed high. Their wells are
+now at vrb, which holds M1 off in reverse. The step at slow_cold recovers, low_line there went
+from 43.9 % to 0.21 %, and dc_error at slow_cold eco from -996 mV to -23 mV.
+
+## Undershoot and line step limited by the reference input
+
+The error amplifier's pull-down grows with I4, and I4 is fed from vrb, which can supply only
+the reference buffer's tail and the 2 IB feed (about 5 IB). vrb sags 360 to 460 mV in the step
+and the pull-down peaks near 6 uA, where about 40 uA is needed within 50 ns of a 30 mA/us
+edge. Raising R IB back to 100 mV would triple the idle Gm beyond what the stability bound
+allows. Not fixed. It needs a change of architecture (a class-AB source for the reference
+input, or a transient-only pull-down path), and undershoot and line_step stay pending.
