@@ -1,6 +1,6 @@
 .subckt tumra_core vin vss vref eco vout vfb vrb vrb_ea fb_ref vin_bias
 xbias vin_bias vss eco nb_ref nb_ea pb_ea mode_eco mode_full tumra_bias
-xrefbuf vin vss vref fb_ref nb_ref vrb tumra_refbuf
+xrefbuf vin vss vref fb_ref nb_ref mode_full vrb tumra_refbuf
 xea vin vss vrb_ea vfb nb_ea pb_ea mode_eco mode_full gate tumra_ea
 xpass vin gate vout tumra_pass
 xbleed vout vss tumra_bleed

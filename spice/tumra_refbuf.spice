@@ -1,4 +1,4 @@
-.subckt tumra_refbuf vin vss vref fb_ref nb_ref vrb
+.subckt tumra_refbuf vin vss vref fb_ref nb_ref mode_full vrb
 
 * TAIL
 * four fingers of the nb_ref unit, 4 IB
@@ -14,5 +14,16 @@ xinn vrb fb_ref tail vss sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6
 * 20 squares each, VSG 0.84 V at 2 IB, ss, -40 C
 xload mirror mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xout vrb mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* RESERVOIR
+* permanent part, hv NMOS gate in inversion at 1.2 V, about 3.7 pF
+xcperm vss vrb vss vss sg13_hv_nmos w=80u l=10u ng=8 as=17.2p ad=14.2p ps=100.3u pd=80.3u
+* switched part, 4 x 6.5 pF cmim, out in eco mode
+xcres1 vrb res_plate cap_cmim w=66u l=66u
+xcres2 vrb res_plate cap_cmim w=66u l=66u
+xcres3 vrb res_plate cap_cmim w=66u l=66u
+xcres4 vrb res_plate cap_cmim w=66u l=66u
+* under 1.2 kohm at 1.5 V, ss, -40 C
+xcsw res_plate mode_full vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.8p ad=5.1p ps=42.72u pd=30.56u
 
 .ends tumra_refbuf
