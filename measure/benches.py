@@ -53,16 +53,31 @@ def function(plot):
 
 # LOADSTEP
 # step at 100 us, release at 200 us, 1 us edges, run ends at 300 us (loadstep.sp)
+LOADSTEP_EDGES = (100e-6, 200e-6)
+LOADSTEP_END = 300e-6
+RIPPLE_WINDOW = 10e-6
+
+
 def loadstep(plot):
     time, vout = plot["time"], plot["v(vout)"]
     vrb = plot["v(xdut.vrb)"]
-    before = _regulating(figures.average(time, vout, 90e-6, 100e-6), "before the step")
-    loaded = _regulating(figures.average(time, vout, 190e-6, 200e-6), "before the release")
-    reference_before = figures.average(time, vrb, 90e-6, 100e-6)
+    step, release = LOADSTEP_EDGES
+    before = _regulating(figures.average(time, vout, step - 10e-6, step), "before the step")
+    loaded = _regulating(figures.average(time, vout, release - 10e-6, release), "before the release")
+    reference_before = figures.average(time, vrb, step - 10e-6, step)
+
+    # rise above the level before each edge, up to the next edge
+    rises = [figures.overshoot(time, vout, before, step, release),
+             figures.overshoot(time, vout, loaded, release, LOADSTEP_END)]
+
+    # peak to peak in the last 10 us before each next edge and before the end
+    ripples = [figures.peak_to_peak(time, vout, end - RIPPLE_WINDOW, end)
+               for end in (step, release, LOADSTEP_END)]
     return {
-        "undershoot_mv": figures.undershoot(time, vout, before, 100e-6, 200e-6) * 1e3,
-        "overshoot_mv": figures.overshoot(time, vout, loaded, 200e-6, 300e-6) * 1e3,
-        "vrb_sag_mv": figures.undershoot(time, vrb, reference_before, 100e-6, 200e-6) * 1e3,
+        "undershoot_mv": figures.undershoot(time, vout, before, step, release) * 1e3,
+        "rise_mv": figures.worst_high(rises) * 1e3,
+        "ripple_mv": figures.worst_high(ripples) * 1e3,
+        "vrb_sag_mv": figures.undershoot(time, vrb, reference_before, step, release) * 1e3,
     }
 
 

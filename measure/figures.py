@@ -51,6 +51,11 @@ def overshoot(time, values, settled, start, stop):
     return max(0.0, highest(time, values, start, stop) - settled)
 
 
+def peak_to_peak(time, values, start, stop):
+    picked = _window(time, values, start, stop)
+    return max(picked) - min(picked)
+
+
 def deviation(time, values, settled, start, stop):
     """Largest distance from the settled level either way."""
     picked = _window(time, values, start, stop)

@@ -31,8 +31,17 @@ def test_loadstep_known_droop_and_rise(run_folder):
     simulate("loadstep_known.sp", run_folder)
     results = benches.measure("loadstep")
     assert results["undershoot_mv"] == pytest.approx(250.0, abs=1.0)
-    assert results["overshoot_mv"] == pytest.approx(300.0, abs=1.0)
+    assert results["rise_mv"] == pytest.approx(300.0, abs=1.0)
+    assert results["ripple_mv"] == pytest.approx(0.0, abs=0.1)
     assert results["vrb_sag_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_loadstep_rise_through_both_edges_and_ripple(run_folder):
+    simulate("loadstep_ringing.sp", run_folder)
+    results = benches.measure("loadstep")
+    assert results["undershoot_mv"] == pytest.approx(200.0, abs=1.0)
+    assert results["rise_mv"] == pytest.approx(60.0, abs=1.0)
+    assert results["ripple_mv"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_lowline_dropout_counts_as_shift(run_folder):
