@@ -116,6 +116,20 @@ def bias_startup(plot):
     }
 
 
+# BIAS ALONE
+# 10 us ramp from 0, settled level taken over 70 to 80 us (bias_alone.sp)
+def bias_alone(plot):
+    time = plot["time"]
+    current = plot["i(vsenseea)"]
+    settled = figures.average(time, current, 70e-6, 80e-6)
+    if settled <= 0:
+        raise figures.FigureError("the nb_ea sinks draw no current at the end of the run")
+    return {
+        "settle_us": figures.settle_time(time, current, settled, 0.05 * settled, 0.0) * 1e6,
+        "sink_ua": settled * 1e6,
+    }
+
+
 # DCERROR
 def dcerror(plot):
     vout = plot["v(vout)"]
@@ -164,6 +178,7 @@ TRANSIENT = {
     "linestep": ("linestep.raw", linestep),
     "startup": ("startup.raw", startup),
     "bias_startup": ("bias_startup.raw", bias_startup),
+    "bias_alone": ("bias_alone.raw", bias_alone),
 }
 SWEEP = {
     "dcerror": ("dcerror.raw", dcerror),
