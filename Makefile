@@ -3,14 +3,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+PICTURES := $(patsubst layout/%.py,doc/layout_%.png,$(LAYOUT_SCRIPTS))
 
-.PHONY: all sim test check signoff pending crossings venv clean
+.PHONY: all sim test check signoff pending crossings venv clean layout rules pictures
 
 all: check
 
+# The rule tests draw their layouts with the same KLayout release as $(PYTHON_EXE).
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	version=$$($(PYTHON_EXE) -c 'import klayout.db; print(klayout.db.__version__)') && \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest "klayout==$$version"
 
 venv: $(PYTHON)
 
@@ -22,8 +28,28 @@ sim:
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# drawn cells, rebuilt every time because faults patch their scripts in a copy
+layout: $(LAYOUT_SCRIPTS)
+	@mkdir -p build/layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  cell=$$(basename $$script .py); \
+	  PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) $$script build/layout/$$cell.gds || exit 1; \
+	done
+
+# LU.b and wide-metal spacing on every drawn cell
+rules: layout
+	@set -- build/layout/*.gds; \
+	if [ ! -e "$$1" ]; then echo "rules: no layout in build/layout"; exit 1; fi; \
+	$(PYTHON_EXE) layout/rules.py "$$@"
+
+pictures: layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  cell=$$(basename $$script .py); \
+	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
 # every configuration, whole, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -33,7 +59,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test
+check: test rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -187,3 +187,18 @@ def test_not_regulating_operating_point_fails(run_folder):
     plots[0].columns[plots[0].names.index("v(vout)")] = [0.2]
     with pytest.raises(figures.FigureError, match="not regulating"):
         benches.stability(plots)
+
+
+# BIAS ALONE
+
+def test_bias_alone_settle_and_level(run_folder):
+    simulate("bias_alone_known.sp", run_folder)
+    results = benches.measure("bias_alone")
+    assert results["sink_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert results["settle_us"] == pytest.approx(11.5, abs=0.05)
+
+
+def test_bias_alone_dead_bias_fails(run_folder):
+    simulate("bias_alone_dead.sp", run_folder)
+    with pytest.raises(figures.FigureError, match="no current"):
+        benches.measure("bias_alone")
