@@ -23,7 +23,7 @@ LAYERS = {
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
 TRACK = 0.3   # Metal2 track and Metal3 column width
-PITCH = 0.8   # track and column pitch
+PITCH = 0.6   # track and column pitch
 PAD = 0.4     # via landing on either metal
 STUB = 0.16   # Metal1 stub width, as the PCell's source and drain strips
 

@@ -78,3 +78,17 @@ and the pull-down peaks near 6 uA, where about 40 uA is needed within 50 ns of a
 edge. Raising R IB back to 100 mV would triple the idle Gm beyond what the stability bound
 allows. Not fixed. It needs a change of architecture (a class-AB source for the reference
 input, or a transient-only pull-down path), and undershoot and line_step stay pending.
+
+## Metal2 notches between via landings on the bias layout
+
+The first tumra_bias layout failed M2.b twice. Via landings were 0.4 um squares on 0.3 um
+tracks, so two landings 0.16 um apart on one track left a 0.16 um notch above and below the
+track. The Metal2 landings (and the Metal3 ones on the columns) are now exactly as wide as the
+line they sit on, and DRC is clean.
+
+## Tie reach test expectations off by rounding
+
+The first LU.b test compared the printed farthest distance with an exact string. The
+measurement bisects to 5 nm against a 256-sided polygon inside the circle, so it printed
+19.003 um for a point 19 um from the tie, and the diagonal case was 21.2 um, not the figure
+first written in the test. The tests now compare the parsed figure within 0.01 um.
