@@ -5,8 +5,6 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
-LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
-PICTURES := $(patsubst layout/%.py,doc/layout_%.png,$(LAYOUT_SCRIPTS))
 
 .PHONY: all sim test check signoff pending crossings venv clean layout rules pictures
 

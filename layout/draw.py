@@ -107,6 +107,8 @@ class Sheet:
 
     def gate_contact(self, device, side, x):
         """Join the fingers by a poly bar beyond the active area and contact it at x."""
+        # The bar starts at the PCell's 0.18 um end cap, and the contact sits 0.26 um off the active area,
+        # clear of the 0.14 um that a contact on poly must keep from Activ.
         first, last = device.gates[0], device.gates[-1]
         if side == "up":
             edge, sign = device.top, 1
@@ -202,7 +204,6 @@ class Stack:
             else:
                 gates.connect(gate, middle, self.sheet.gate_contact(device, "up", middle))
         self.channels += [channel, gates]
-        self.right = max(device.right for device, _, _ in placed)
         self.y = top + 1.2 + PITCH * max(len(above) - 1, 0) + 0.6
         return channel, gates
 

@@ -107,6 +107,8 @@ def tie_reach(sheet):
 def wide_spacing(sheet, layers, width, run, space):
     checked, closest, violations = 0, math.inf, 0
     half = sheet.units(width / 2) + 1
+    # search past the rule so that the closest legal space is reported as well
+    reach = max(2 * space, space + 1.0)
     for name in layers:
         metal = sheet.region(METALS[name])
         if metal.is_empty():
@@ -115,15 +117,14 @@ def wide_spacing(sheet, layers, width, run, space):
         checked += wide.count()
         if wide.is_empty():
             continue
-        # search past the rule so that the closest legal space is reported as well
-        reach = sheet.units(max(2 * space, space + 1.0))
-        pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, sheet.units(run) + 1, None)
+        pairs = metal.separation_check(wide, sheet.units(reach), False, db.Metrics.Euclidian, None, sheet.units(run) + 1, None)
         for pair in pairs.each():
             distance = pair.distance() * sheet.dbu
             closest = min(closest, distance)
             if distance < space - 1e-9:
                 violations += 1
-    return {"wide_lines": checked, "closest": closest, "violations": violations, "passed": violations == 0}
+    return {"wide_lines": checked, "closest": closest, "reach": reach, "violations": violations,
+            "passed": violations == 0}
 
 
 def metal_present(sheet):
@@ -146,7 +147,10 @@ def report(path, rules):
             raise LayoutError(f"{path}: no shapes on {', '.join(METALS)}, so wide-metal spacing has nothing to measure")
         for rule, layers, width, run, space in WIDE_RULES:
             result = wide_spacing(sheet, layers, width, run, space)
-            closest = "none nearby" if math.isinf(result["closest"]) else f"closest {result['closest']:.3f} um"
+            if math.isinf(result["closest"]):
+                closest = f"no space under {result['reach']:g} um"
+            else:
+                closest = f"closest {result['closest']:.3f} um"
             verdict = "pass" if result["passed"] else f"FAIL, {result['violations']} spaces under {space:g} um"
             print(f"{name} {rule} ({'/'.join(layers)} wider than {width:g} um, run above {run:g} um, "
                   f"space at least {space:g} um): {result['wide_lines']} wide lines, {closest}: {verdict}")

@@ -92,3 +92,11 @@ The first LU.b test compared the printed farthest distance with an exact string.
 measurement bisects to 5 nm against a 256-sided polygon inside the circle, so it printed
 19.003 um for a point 19 um from the tie, and the diagonal case was 21.2 um, not the figure
 first written in the test. The tests now compare the parsed figure within 0.01 um.
+
+## Kit deck missed the planted tie fault
+
+With the tie strips between the NMOS rows turned into bare Metal1, the kit's DRC deck flagged LU.b
+at a 0.8 um track pitch but not at 0.6 um. Its LU.b flags an N+ area only when no part of it lies
+within 20 um of a tie, and the shorter cell brought a part of every area within reach. Our own
+measurement takes the farthest point of every area (23.1 um here) and still fails, so the fault is
+judged by `make rules`.
