@@ -2,10 +2,8 @@ import os
 import re
 import sys
 
+import klayout.db as db
 import pytest
-
-klayout_db = pytest.importorskip("klayout.db", reason="klayout is installed by make venv")
-db = klayout_db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
