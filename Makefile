@@ -10,20 +10,24 @@ LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
 
 all: check
 
-# The rule tests draw their layouts with the same KLayout release as $(PYTHON_EXE).
 $(PYTHON):
 	python3 -m venv $(VENV)
-	version=$$($(PYTHON_EXE) -c 'import klayout.db; print(klayout.db.__version__)') && \
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest "klayout==$$version"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 
-venv: $(PYTHON)
+# The rule tests draw their layouts with the same KLayout release as $(PYTHON_EXE).
+$(VENV)/klayout.stamp: $(PYTHON)
+	version=$$($(PYTHON_EXE) -c 'import klayout.db; print(klayout.db.__version__)') && \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "klayout==$$version"
+	touch $@
+
+venv: $(PYTHON) $(VENV)/klayout.stamp
 
 # function bench at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/tumra.toml function --corner typical
 
 # measurement code
-test: $(PYTHON)
+test: $(PYTHON) $(VENV)/klayout.stamp
 	$(PYTHON) -m pytest -q tests
 
 # drawn cells, rebuilt every time because faults patch their scripts in a copy
