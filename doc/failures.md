@@ -78,3 +78,25 @@ and the pull-down peaks near 6 uA, where about 40 uA is needed within 50 ns of a
 edge. Raising R IB back to 100 mV would triple the idle Gm beyond what the stability bound
 allows. Not fixed. It needs a change of architecture (a class-AB source for the reference
 input, or a transient-only pull-down path), and undershoot and line_step stay pending.
+
+## Metal2 notches between via landings on the bias layout
+
+The first tumra_bias layout failed M2.b twice. Via landings were 0.4 um squares on 0.3 um
+tracks, so two landings 0.16 um apart on one track left a 0.16 um notch above and below the
+track. The Metal2 landings (and the Metal3 ones on the columns) are now exactly as wide as the
+line they sit on, and DRC is clean.
+
+## Tie reach test expectations off by rounding
+
+The first LU.b test compared the printed farthest distance with an exact string. The
+measurement bisects to 5 nm against a 256-sided polygon inside the circle, so it printed
+19.003 um for a point 19 um from the tie, and the diagonal case was 21.2 um, not the figure
+first written in the test. The tests now compare the parsed figure within 0.01 um.
+
+## Kit deck missed the planted tie fault
+
+With the tie strips between the NMOS rows turned into bare Metal1, the kit's DRC deck flagged LU.b
+at a 0.8 um track pitch but not at 0.6 um. Its LU.b flags an N+ area only when no part of it lies
+within 20 um of a tie, and the shorter cell brought a part of every area within reach. Our own
+measurement takes the farthest point of every area (23.1 um here) and still fails, so the fault is
+judged by `make rules`.
