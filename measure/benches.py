@@ -156,6 +156,19 @@ def refbuf_loop(plots):
     return {"pm_deg": figures.worst_low(margins)}
 
 
+# RESERVOIR SWITCH
+# 10 uA into the switched plate (reservoir_switch.sp)
+PROBE_CURRENT = 10e-6
+PLATE = "v(xdut.xcore.xrefbuf.res_plate)"
+
+
+def reservoir_switch(plot):
+    plate = plot[PLATE][0]
+    if plate <= 0:
+        raise figures.FigureError(f"the switched plate is at {plate:.3g} V, so the probe current does not flow")
+    return {"switch_kohm": plate / PROBE_CURRENT / 1e3}
+
+
 TRANSIENT = {
     "function": ("function.raw", function),
     "loadstep": ("loadstep.raw", loadstep),
@@ -172,7 +185,10 @@ LOOPS = {
     "stability": ("stability.raw", stability),
     "refbuf_loop": ("refbuf_loop.raw", refbuf_loop),
 }
-NAMES = sorted(list(TRANSIENT) + list(SWEEP) + list(LOOPS))
+OPERATING = {
+    "reservoir_switch": ("reservoir_switch.raw", reservoir_switch),
+}
+NAMES = sorted(list(TRANSIENT) + list(SWEEP) + list(LOOPS) + list(OPERATING))
 
 
 def measure(bench):
@@ -188,4 +204,10 @@ def measure(bench):
     if bench in LOOPS:
         name, function_ = LOOPS[bench]
         return function_(raw.read(_path(name)))
+    if bench in OPERATING:
+        name, function_ = OPERATING[bench]
+        plot = raw.read_one(_path(name))
+        if not plot.name.lower().startswith("operating point"):
+            raise figures.FigureError(f"{name} holds '{plot.name}', not an operating point")
+        return function_(plot)
     raise figures.FigureError(f"no bench {bench}; known: {', '.join(NAMES)}")

@@ -78,6 +78,11 @@ def test_phase_margin_of_known_loop(run_folder):
     assert benches.measure("stability")["pm_deg"] == pytest.approx(expected, abs=1.0)
 
 
+def test_reservoir_switch_known_resistance(run_folder):
+    simulate("reservoir_switch_known.sp", run_folder)
+    assert benches.measure("reservoir_switch")["switch_kohm"] == pytest.approx(0.5, rel=1e-3)
+
+
 def test_settle_time_never_settled_is_whole_run():
     time = [0.0, 1.0, 2.0, 3.0]
     assert figures.settle_time(time, [0.0, 1.0, 1.0, 0.5], 1.0, 0.1, 0.0) == 3.0
