@@ -19,7 +19,7 @@ xload mirror mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.
 xout vrb mirror vin vin sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * RESERVOIR
-* permanent part, hv NMOS gate in inversion at 1.2 V, about 4.8 pF, held small for the eco start-up
+* permanent part, hv NMOS gate in inversion at 1.2 V, about 4.4 pF, held small for the eco start-up
 xcperm vss vrb vss vss sg13_hv_nmos w=80u l=13u ng=8 as=17.2p ad=14.2p ps=100.3u pd=80.3u
 * switched part, 8 x 8 pF cmim, bottom plate on the switch
 xcres1 vrb res_plate cap_cmim w=73u l=73u

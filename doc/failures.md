@@ -78,3 +78,23 @@ and the pull-down peaks near 6 uA, where about 40 uA is needed within 50 ns of a
 edge. Raising R IB back to 100 mV would triple the idle Gm beyond what the stability bound
 allows. Not fixed. It needs a change of architecture (a class-AB source for the reference
 input, or a transient-only pull-down path), and undershoot and line_step stay pending.
+
+## Reference sag above 50 mV with a 30 pF reservoir
+
+With 3.7 pF of NMOS gate and 26 pF of switched cmim, vrb sagged 47 to 74 mV in the 0 to 30 mA
+step (full mode, 100 pF), worst at fast_cold and slow_hot. Only about a third of the sag
+builds in the first 100 ns. The rest builds through the 1 us edge, while the amplifier draws
+more from vrb than the buffer's 4 IB tail can source. The switched cmim went to 64 pF and a
+tail leg of two more nb_ref units is switched in by mode_full (6 IB, 3 uA more at typical).
+The sag is now 26 to 45 mV.
+
+## Limit cycle on the light-load plateau once vrb has a reservoir
+
+With any reservoir on vrb, the function bench at typical limit-cycles on its 3 mA (full) and
+0.3 mA (eco) plateaus, with vout swinging 0.92 to 1.32 V in full mode and 0.90 to 1.25 V in
+eco (error_mv 141.6 mV). The 30 pF first guess does the same (0.93 to 1.28 V and 0.91 to
+1.25 V). The small-signal margin stays at 65 to 89 deg in the stability bench, so this is the
+amplifier's large-signal limit cycle, which the sagging vrb of the first cut had damped. At
+fast_cold the 69 pF reservoir also lets the loop limit-cycle through the whole 30 mA plateau
+of the load step (vout 0.93 to 1.33 V), where the 30 pF guess settled within 3 us. Not fixed
+in the reference buffer. It goes with the amplifier's large-signal damping.
