@@ -31,7 +31,7 @@ def _regulating(level, where):
 # plateaus end at 150, 300 and 450 us (function.sp), each judged on its last 10 us
 FUNCTION_PLATEAUS = (150e-6, 300e-6, 450e-6)
 FUNCTION_WINDOW = 10e-6
-REFBUF_DESIGN_TAIL = {"full": 6e-6, "eco": 0.4e-6}
+REFBUF_DESIGN_TAIL = {"full": 9e-6, "eco": 0.4e-6}
 
 
 def function(plot):
