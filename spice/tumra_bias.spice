@@ -12,6 +12,9 @@ xinv2p mode_eco mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68
 * The NMOS unit has L = 4 um to hold the pb_ea sink within 3 % of the nb legs at typical.
 xcorep1 ncore pcore vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcorep2 pcore pcore vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Holds pcore closer to vin through a 0.9 V/us line step, where it lagged by 50 mV and starved the core.
+* Larger slows the bias start-up past 20 us at slow_cold.
+xpcorecap vin pcore vin vin sg13_hv_pmos w=30u l=10u ng=3 as=6.6p ad=5.1p ps=37.3u pd=20.7u
 xcoren1 ncore ncore vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 8 units against one
@@ -24,7 +27,11 @@ xdegen degen vss vss rhigh w=0.5u l=21.2u b=9
 * The kick pulls pcore to vss rather than lifting ncore, because a core left to slew pcore on its own
 * current took more than 20 us. The sense device is 32 core units in W/L so that it still holds kick low
 * at ff, -40 C and 2.5 V with wcs rhigh, where the core current is lowest and the pull-up strongest.
-xkickp kick ncore vin vin sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The pull-up's gate is at vss, not ncore. On ncore its 25 um2 gate coupled a falling vin into the core,
+* and a 0.9 V/us line step fired the kick.
+xkickp kick vss vin vin sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* rides out a dip of ncore during a line step
+xkickcap vss kick vss vss sg13_hv_nmos w=20u l=10u ng=2 as=4.4p ad=3.4p ps=25.3u pd=10.34u
 xkickn kick ncore vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xinject pcore kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

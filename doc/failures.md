@@ -113,3 +113,14 @@ at a 0.8 um track pitch but not at 0.6 um. Its LU.b flags an N+ area only when n
 within 20 um of a tie, and the shorter cell brought a part of every area within reach. Our own
 measurement takes the farthest point of every area (23.1 um here) and still fails, so the fault is
 judged by `make rules`.
+
+## Bias start-up leg firing on a falling line step
+
+At slow_cold the 2.5 to 1.6 V edge of the line step (0.9 V/us) fired the start-up leg. The kick
+pull-up had its 0.5u/50u gate on ncore, which coupled the falling vin into the core, and pcore
+lagged vin by about 50 mV, so the core current dipped, ncore fell 90 mV and the kick node rose to
+0.94 V. The kick then pulled pcore down, nb_ea surged about tenfold for 100 ns and vout dipped
+111 mV (first-cut amplifier, 100 pF). The pull-up's gate moved to vss, an NMOS gate capacitor
+holds the kick node through short dips, and a PMOS gate capacitor from pcore to vin holds the
+core. With a 100u/10u capacitor the bias start-up took 27 us at slow_cold (limit 20 us), so it
+is 30u/10u, which gives 17.4 us and keeps the kick node under 0.25 V through the edge.
