@@ -230,3 +230,14 @@ def columns(sheet, channels, places):
             sheet.via2(x, y)
         sheet.line("Metal3", x, min(item[0] for item in items), x, max(item[0] for item in items), TRACK)
     return tracks
+
+
+def tap_column(sheet, x, tap, tracks):
+    """A Metal3 column at x from a tap strip centred at y = tap up to the given tracks of the tap's net."""
+    for y, low, high in tracks:
+        sheet.line("Metal2", min(low, x) - PAD / 2, y, max(high, x) + PAD / 2, y, TRACK)
+        sheet.via2(x, y)
+    sheet.via1(x, tap)
+    sheet.via2(x, tap)
+    ends = [tap] + [y for y, _, _ in tracks]
+    sheet.line("Metal3", x, min(ends), x, max(ends), TRACK)
