@@ -237,7 +237,9 @@ def tap_column(sheet, x, tap, tracks):
     for y, low, high in tracks:
         sheet.line("Metal2", min(low, x) - PAD / 2, y, max(high, x) + PAD / 2, y, TRACK)
         sheet.via2(x, y)
+    # A stacked landing alone is below the Metal2 minimum area (M2.d), so it is drawn square.
     sheet.via1(x, tap)
     sheet.via2(x, tap)
+    sheet.square("Metal2", x, tap, PAD)
     ends = [tap] + [y for y, _, _ in tracks]
     sheet.line("Metal3", x, min(ends), x, max(ends), TRACK)

@@ -79,7 +79,8 @@ def main():
     taps.append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
     stack.row(SINKS, ["sink_boost", "pb_ea", "mode_full", "mode_eco"], ["ncore", "mode_full", "eco"], gap=0.6)
     taps.append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    stack.row(SMALL_N, ["kick", "pcore", "pb_ea", "nb_ref", "nb_ea"], ["ncore", "kick", "nb_ref", "nb_ea", "degen"], gap=0.6)
+    stack.row(SMALL_N, ["kick", "pcore", "pb_ea", "nb_ref", "nb_ea"],
+              ["ncore", "kick", "nb_ref", "nb_ea", "degen"], gap=0.6)
     taps.append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
     sheet.box("Metal1", SPINE[0], taps[0], SPINE[1], taps[-1])
     sheet.label("Metal1", "vss", sum(SPINE) / 2, taps[0])
