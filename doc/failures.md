@@ -124,3 +124,17 @@ lagged vin by about 50 mV, so the core current dipped, ncore fell 90 mV and the 
 holds the kick node through short dips, and a PMOS gate capacitor from pcore to vin holds the
 core. With a 100u/10u capacitor the bias start-up took 27 us at slow_cold (limit 20 us), so it
 is 30u/10u, which gives 17.4 us and keeps the kick node under 0.25 V through the edge.
+
+## Metal2 area under the vss column's tie landing
+
+The kick pull-up's gate is the only vss pin inside the n-well, so a Metal3 column takes it down
+to the top substrate tie through a stacked Via1 and Via2. The first cut failed M2.d once at that
+landing, because its Metal2 was only the 0.4 by 0.3 um pad of the two vias (0.12 um2 against
+0.144 um2). The landing's Metal2 is now a 0.4 um square, and DRC is clean.
+
+## Tie fault patch no longer applied
+
+After the gate capacitors went in, two of the NMOS rows list different tracks, and the tie fault's
+patch failed on its second hunk, so the fault run reported an error instead of a catch. Both bias
+fault patches were regenerated against the new script with their opening lines unchanged, and
+both faults are caught again.
