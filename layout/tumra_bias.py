@@ -108,6 +108,7 @@ def main():
 
     # The pull-up's gate is the only vss pin inside the well, so it gets its own column down to the top substrate tie.
     draw.tap_column(sheet, VSS_COLUMN, taps[-1], tracks["vss"])
+
     for net in PORTS:
         sheet.label("Metal3", net, places[net], max(y for y, _, _ in tracks[net]))
 
