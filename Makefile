@@ -70,7 +70,7 @@ CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowlin
 	bias_startup:ss_cold_1v5 bias_startup:ff_hot_1v6 refbuf_loop:ss_cold_1v5 refbuf_loop:ff_hot_1v6 \
 	function:ss_cold_bcs startup:fast_cold startup:slow_cold startup:ss_cold_bcs \
 	loadstep:slow_cold loadstep:ff_hot_1v6 linestep:slow_cold linestep:ff_hot_1v6 \
-	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs
+	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs bias_startup:ff_cold_wcs
 crossings: layout
 	@mkdir -p runs
 	@{ echo "# Written by make crossings: signoff sim on crossings/tumra.toml, one bench at one corner."; \
