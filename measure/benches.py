@@ -1,6 +1,6 @@
 import os
 
-from . import figures
+from . import amplifier, figures
 from . import raw
 
 TARGET = 1.2
@@ -164,6 +164,7 @@ TRANSIENT = {
     "linestep": ("linestep.raw", linestep),
     "startup": ("startup.raw", startup),
     "bias_startup": ("bias_startup.raw", bias_startup),
+    "ea_step": ("ea_step.raw", amplifier.ea_step),
 }
 SWEEP = {
     "dcerror": ("dcerror.raw", dcerror),
