@@ -78,3 +78,50 @@ and the pull-down peaks near 6 uA, where about 40 uA is needed within 50 ns of a
 edge. Raising R IB back to 100 mV would triple the idle Gm beyond what the stability bound
 allows. Not fixed. It needs a change of architecture (a class-AB source for the reference
 input, or a transient-only pull-down path), and undershoot and line_step stay pending.
+
+## Error amplifier knee too sharp with triode-only LCMFB resistors
+
+With the new output limiters, a 1:12 output copy and the first-cut LCMFB resistors, the
+amplifier's step bench at typical gave the full cap (37 uA) already at 100 mV of error, far
+sharper than the 125 mV knee wanted. The triode devices saturate at large Vds, so R grows with
+the error and the down node snaps. Full-mode rhigh resistors of 19 kohm (up side) and 38 kohm
+(down side) now dominate R, and the knee is near 130 mV at typical.
+
+## Pull-down creeping for 40 ns after an error step
+
+With M3's well at vrb, a falling vfb reverse-biased M3's source, so shift_fb had to settle a
+further 40 mV on its IB sink alone after the cmim had carried the edge. The held pull-down
+rose from 27 uA at 10 ns to 38 uA at 45 ns, and the lag was 4.7 ns at typical. M3's well is
+now at its own source (its drain is held low by the sink, so it cannot conduct in reverse),
+and the lag is 2.1 ns.
+
+## Pull-up stronger than pull-down
+
+M1's source at vfb sits above its well (vrb) when vfb rises, so the pull-up had a knee about
+40 mV lower than the pull-down. The up-side full-mode resistor is half the down side's, which
+brings the knees within about 15 mV without an idle offset, since no current flows in the
+resistors at balance.
+
+## Output-current cap following vrb
+
+The limiter reference senses vrb, so the pull-down cap fell from 41 to 35 uA as vrb sagged
+during a held 300 mV error. The sense input now sees vrb through a 1 us rhigh and cmim filter,
+and the cap holds 41 to 39 uA.
+
+## Output-current cap spread over the corners
+
+Not fixed. The cap is vrb across rppd, and rppd alone moves -10 % (wcs) to +10 % (bcs) over the
+corners. The step bench gives 36 to 46 uA (pull-down) against the 40 to 45 uA window, which is
+narrower than the resistor's own corner spread. Compensating the spread with a second kit
+resistor does not work, since rhigh moves the same way and has a TC of -2300 ppm/K.
+
+## Falling line step above 100 mV
+
+Not fixed. At typical the falling edge gives 115 mV. During the edge the amplifier holds 35 to
+70 mV of error, at which M4 draws 2 to 3 uA more from vrb, and vrb sags 55 to 58 mV on its
+reservoir, so half the deviation is the reference's sag. At slow_cold the bias block's start-up
+leg fires as vin falls through about 2.05 V (its kick node rises to 0.9 V), nb_ea surges about
+tenfold for 100 ns, and vout swings by 200 to 290 mV. The same misfire is seen with the first
+cut's amplifier. Tried without success: a full-mode shunt sink from a resistor instead of nb_ea
+(130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no change), and a
+sharper knee with twice the LCMFB resistance (101 mV at typical, knee near 100 mV, too sharp).
