@@ -60,9 +60,12 @@ xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88
 
 * OUTPUT CURRENT LIMITERS
 * 21 and 22 limit units, in series with the output devices' sources
-xmlimup limit_up limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
-xmlimdown limit_down limit vss vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
+xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
+xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
 xmlimdiode limit limit vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* eco mode: shared 156 kohm source resistor softens the transfer, shorted in full mode
+xrtail out_tail vss vss rhigh w=0.5u l=57.5u
+xswtail out_tail mode_full vss vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.8p ad=6.8p ps=51.12u pd=40.68u
 * eco reference, one pb_ea unit
 xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xswlimeco limit mode_full lim_eco vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
