@@ -46,7 +46,7 @@ xr2 down common vss rhigh w=0.5u l=340u
 * offsets M1's forward body bias, which makes the pull-up the stronger half.
 xr1full up full_up vss rhigh w=0.5u l=7u
 xr2full down full_down vss rhigh w=0.5u l=14u
-* 20u/0.5u switches, under 2 kohm on at 1.5 V, ss, -40 C
+* 20u/0.5u switches, about a tenth of the full-mode resistors
 xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
@@ -59,15 +59,16 @@ xm9 mirror mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.8
 xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88u pd=20.68u
 
 * OUTPUT CURRENT LIMITERS
-* 21 and 22 limit units, in series with the output devices' sources
+* 21 and 22 limit units in series with the output devices' sources, all referred to out_tail
 xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
 xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
-xmlimdiode limit limit vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* eco mode: shared 156 kohm source resistor softens the transfer, shorted in full mode
+xmlimdiode limit limit out_tail vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Eco mode: a shared 156 kohm source resistor softens the transfer, shorted in full mode.
+* Without it the eco loop limit-cycled at 2.5 MHz at 0.3 mA.
 xrtail out_tail vss vss rhigh w=0.5u l=57.5u
 xswtail out_tail mode_full vss vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.8p ad=6.8p ps=51.12u pd=40.68u
-* eco reference, one pb_ea unit
-xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* eco reference, two pb_ea units, about 4 uA of cap before the source resistor
+xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=16u l=2u ng=2 as=3.68p ad=2.72p ps=20.68u pd=16.68u
 xswlimeco limit mode_full lim_eco vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LIMIT REFERENCE
