@@ -125,3 +125,18 @@ tenfold for 100 ns, and vout swings by 200 to 290 mV. The same misfire is seen w
 cut's amplifier. Tried without success: a full-mode shunt sink from a resistor instead of nb_ea
 (130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no change), and a
 sharper knee with twice the LCMFB resistance (101 mV at typical, knee near 100 mV, too sharp).
+
+## Eco limit cycle at 0.3 mA after the limiters replaced the source resistor
+
+With the limiters alone (about 2 uA each way in eco mode) and no source resistor, the eco loop
+limit-cycled at 2.5 MHz with 260 mV peak to peak on the 0.3 mA plateau of the function bench at
+typical (error_mv 120). The eco transfer had lost the softening of the old shared resistor and
+was four times sharper at idle. The shared 156 kohm source resistor is back under the limiters,
+shorted in full mode, and the plateau is flat again (error_mv 12.5).
+
+## Limits weakened by the full-mode tail switch
+
+With the limiters' sources on the shared tail node and the limit diode at vss, the switch's drop
+came off the limiters' gate drive, and the full-mode caps fell by 4 to 5 % (39.5 and 40.6 uA at
+typical). In eco mode the release overshoot rose to 379 mV. The limit diode now sits on the same
+tail node, and two pb_ea units feed it in eco mode (release overshoot 144 mV at typical).

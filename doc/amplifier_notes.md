@@ -1,0 +1,68 @@
+# Error amplifier
+
+The error amplifier (tumra_ea) is the class-AB current-mode transconductance amplifier of the
+reference paper on output-capacitorless LDOs (Section II, Fig. 2), with source inputs. M2 and
+M3 are level-shift diodes from vrb and vfb. When vfb falls below vrb, M4 turns on and M1 off;
+when it rises, the reverse. The difference of their currents flows through the local
+common-mode feedback resistors (the triode devices MR1 and MR2 with rhigh in parallel), which
+turn it into a large swing at up and down. M8 pulls the gate down, and M5 pulls it up through
+the M9/M10 mirror. A series limiter on each output device caps the output current.
+
+## Idle point
+
+| Quantity | Full mode | Eco mode |
+|---|---|---|
+| IB (nb_ea unit) | 1.5 uA | 0.1 uA |
+| Output devices at idle (1:6 of M6/M7) | 250 nA | 17 nA |
+| LCMFB resistance, up / down side | about 14 / 23 kohm (rhigh 19 / 38 kohm with the triode devices) | triode devices with 1 Mohm bounds |
+| Shunt at vfb (16 times its own diode) | about 25 uA | about 1.6 uA |
+| Output-current cap | vrb over 600 kohm rppd, times 21 (up) and 22 (down) | two pb_ea units, times 21 and 22, with a 156 kohm shared source resistor |
+
+The up side of the full-mode resistance is half the down side. M1's source sits above its well
+when vfb rises, and the smaller resistor offsets that forward body bias. No current flows in the
+resistors at balance, so the asymmetry leaves no idle offset.
+
+## Stability bound
+
+The loop has two nodes, the gate (Cg) and vout (Cout, Go), coupled by the pass device's Cgd and
+gmp. It keeps 45 degrees of phase margin while
+
+    Gm gmp Cg Cout <= (Go Cg + gmp Cgd)^2
+
+At the worst load, where gmp Cgd equals Go Cg, this becomes Gm <= 4 Go Cgd / Cout. The figures
+below are hand estimates at typical, with Cg 3.6 pF and Cgd 0.6 pF. Go is the shunt's
+transconductance (its current over n UT), and gmp at bleed-only load comes from the shunt's
+current plus the bleed's.
+
+| Mode | Go | gmp, bleed only | Bound, bleed only, 100 / 10 pF | Bound, worst load, 100 / 10 pF |
+|---|---|---|---|---|
+| full | 0.7 mS | 0.8 mS | 31 / 310 uS | 17 / 170 uS |
+| eco | 50 uS | 0.15 mS | 1.4 / 14 uS | 1.2 / 12 uS |
+
+The idle Gm is about 12 uS in full mode and 1.4 uS in eco mode by the same hand estimate
+(output idle current times R IB over (n UT)^2, summed over both halves), so the 100 pF cases
+sit near the bound. The stability bench gives the margins measured on the schematic.
+
+The cmim from vfb to shift_fb carries a falling vfb onto M4's gate, which M3 alone leaves to its
+IB sink. It bypasses a level shifter, so the margin was also run with it removed, to check that
+the capacitor is not what holds the loop stable (results below).
+
+## Step behaviour
+
+The amplifier's own testbench (benches/ea_step.sp) runs tumra_ea with the real bias and
+reference buffer, so vrb comes through the reservoir. vfb follows vrb minus a driven error, so
+the error holds while M4 pulls vrb down, and the gate is held near its idle level (vdd - 0.6 V)
+by a voltage source. The error steps to 100, 150 and 400 mV in 1 ns and ramps to 150 mV at
+30 mV/ns, in both directions. Each figure is the change of the output current from its idle
+value, averaged from 30 to 60 ns after the event starts. The lag runs from the moment the error
+passes 100 mV on the 150 mV step to the moment the output current has made 63 % of that change.
+
+## Output-current cap
+
+A small loop holds vrb across 600 kohm of rppd. An NMOS pair senses vrb with its gate through a
+1 us filter (rhigh and cmim), so the reference buffer, which idles at no output current, never
+supplies it, and vrb's sag in a step does not move the cap. A PMOS copy of the 2 uA feeds the
+limit diode. In eco mode the resistor is switched out and two pb_ea units feed the diode.
+
+rppd moves -10 % (wcs) to +10 % (bcs) over the corners, which is wider than the 40 to 45 uA
+window, so the slow corners sit below it and the fast corners above it (results below).
