@@ -91,9 +91,11 @@ the error and the down node snaps. Full-mode rhigh resistors of 19 kohm (up side
 
 With M3's well at vrb, a falling vfb reverse-biased M3's source, so shift_fb had to settle a
 further 40 mV on its IB sink alone after the cmim had carried the edge. The held pull-down
-rose from 27 uA at 10 ns to 38 uA at 45 ns, and the lag was 4.7 ns at typical. M3's well is
-now at its own source (its drain is held low by the sink, so it cannot conduct in reverse),
-and the lag is 2.1 ns.
+rose from 27 uA at 10 ns to 38 uA at 45 ns, and the lag was 4.7 ns at typical. With M3's well
+at its own source the lag fell to 2.1 ns, but the DC load sweep of one eco mismatch sample at
+slow_cold (sample 5) then started from an operating point with vrb at 0.79 V and vout at
+0.36 V. The well is back at vrb. With the later output stage (1:6 copies and the limiters) the
+creep is small, because the limiter holds the current near its cap.
 
 ## Pull-up stronger than pull-down
 
