@@ -8,8 +8,10 @@ xmfeed3 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
+* M3's well is at its source, so that shift_fb follows vfb without body effect. A well at
+* vrb made M4's gate settle for 40 ns after an error step.
 xm2 shift_ref shift_ref vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
-xm3 shift_fb shift_fb vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
+xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -18,8 +20,8 @@ xcshift vfb shift_fb cap_cmim w=20u l=20u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
-* The devices with their source at vfb have their well at vrb. With the well at vfb, a
-* collapsed vout let M1 conduct in reverse from up into vfb, and the loop latched at 0 V.
+* M1 and the shunt keep their well at vrb. With the well at vfb, a collapsed vout let M1
+* conduct in reverse from up into vfb, and the loop latched at 0 V.
 xm1 up shift_ref vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
