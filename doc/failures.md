@@ -91,16 +91,24 @@ the error and the down node snaps. Full-mode rhigh resistors of 19 kohm (up side
 
 With M3's well at vrb, a falling vfb reverse-biased M3's source, so shift_fb had to settle a
 further 40 mV on its IB sink alone after the cmim had carried the edge. The held pull-down
-rose from 27 uA at 10 ns to 38 uA at 45 ns, and the lag was 4.7 ns at typical. With M3's well
-at its own source the lag fell to 2.1 ns, but the DC load sweep of one eco mismatch sample at
-slow_cold (sample 5) then started from an operating point with vrb at 0.79 V and vout at
-0.36 V. The well is back at vrb. With the later output stage (1:6 copies and the limiters) the
-creep is small, because the limiter holds the current near its cap.
+rose from 27 uA at 10 ns to 38 uA at 45 ns (read from a scratch deck), and the lag was 4.7 ns at typical. M3's well is
+now at its own source (its drain is held low by its sink), and the lag is 2.1 ns at typical.
+With the well back at vrb on the final output stage, the lag was 2.5 ns at typical and 6.9 ns
+at slow_hot, and the undershoot at slow_cold rose from 243 to 281 mV, although the falling line
+step at typical fell from 115 to 97 mV.
+
+## Eco operating point stuck low at slow_cold
+
+Not fixed. In the 30-sample DC load sweep at slow_cold, eco mode, one sample starts from an
+operating point with vout near 0.36 V and vrb near 0.79 V, where every current in the amplifier
+is a few nA (sample 5 with M3's well at vfb, sample 21 with it at vrb). The start-up and
+function transients at slow_cold, eco, do regulate, so this is a DC solution of a very slow
+state rather than a seen latch, but dc_error_high and dc_error_low cannot be measured there.
 
 ## Pull-up stronger than pull-down
 
 M1's source at vfb sits above its well (vrb) when vfb rises, so the pull-up had a knee about
-40 mV lower than the pull-down. The up-side full-mode resistor is half the down side's, which
+40 mV lower than the pull-down (read from a scratch deck). The up-side full-mode resistor is half the down side's, which
 brings the knees within about 15 mV without an idle offset, since no current flows in the
 resistors at balance.
 
@@ -108,7 +116,7 @@ resistors at balance.
 
 The limiter reference senses vrb, so the pull-down cap fell from 41 to 35 uA as vrb sagged
 during a held 300 mV error. The sense input now sees vrb through a 1 us rhigh and cmim filter,
-and the cap holds 41 to 39 uA.
+and the cap holds 41 to 39 uA (both read from scratch decks).
 
 ## Output-current cap spread over the corners
 
@@ -119,14 +127,16 @@ resistor does not work, since rhigh moves the same way and has a TC of -2300 ppm
 
 ## Falling line step above 100 mV
 
-Not fixed. At typical the falling edge gives 115 mV. During the edge the amplifier holds 35 to
-70 mV of error, at which M4 draws 2 to 3 uA more from vrb, and vrb sags 55 to 58 mV on its
-reservoir, so half the deviation is the reference's sag. At slow_cold the bias block's start-up
-leg fires as vin falls through about 2.05 V (its kick node rises to 0.9 V), nb_ea surges about
-tenfold for 100 ns, and vout swings by 200 to 290 mV. The same misfire is seen with the first
-cut's amplifier. Tried without success: a full-mode shunt sink from a resistor instead of nb_ea
-(130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no change), and a
-sharper knee with twice the LCMFB resistance (101 mV at typical, knee near 100 mV, too sharp).
+Not fixed. The falling edge gives 115 mV at typical and 119 mV at slow_hot. Read from a scratch
+deck at typical, the amplifier holds 35 to 70 mV of error during the edge, at which M4 draws 2
+to 3 uA more from vrb, and vrb sags 55 to 58 mV on its reservoir, so half the deviation is the
+reference's sag. At slow_cold (186 mV at 10 pF, 284 mV at 100 pF) the bias block's start-up leg
+fires as vin falls through about 2.05 V (its kick node rises to 0.9 V), nb_ea surges about
+tenfold for 100 ns, and vout swings by 200 to 300 mV. The same misfire is seen with the first
+cut's amplifier. Tried on scratch decks without success: a full-mode shunt sink from a resistor
+instead of nb_ea (130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no
+change), and twice the LCMFB resistance at half the idle ratio (101 mV at typical, but a knee
+near 100 mV, too sharp).
 
 ## Eco limit cycle at 0.3 mA after the limiters replaced the source resistor
 
