@@ -45,7 +45,16 @@ sit near the bound. The stability bench gives the margins measured on the schema
 
 The cmim from vfb to shift_fb carries a falling vfb onto M4's gate, which M3 alone leaves to its
 IB sink. It bypasses a level shifter, so the margin was also run with it removed, to check that
-the capacitor is not what holds the loop stable (results below).
+the capacitor is not what holds the loop stable.
+
+| Phase margin (deg) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| full, 10 pF | 84.4 | 85.8 | 84.8 | 80.2 | 82.0 |
+| full, 100 pF | 62.1 | 66.2 | 64.0 | 51.2 | 56.0 |
+| eco, 10 pF | 85.5 | 85.9 | 84.9 | 85.8 | 84.9 |
+| eco, 100 pF | 77.1 | 78.6 | 77.5 | 74.0 | 75.8 |
+| full, 100 pF, cmim removed | 62.1 | | | 51.1 | |
+| eco, 100 pF, cmim removed | 77.1 | | | 74.0 | |
 
 ## Step behaviour
 
@@ -56,6 +65,19 @@ by a voltage source. The error steps to 100, 150 and 400 mV in 1 ns and ramps to
 30 mV/ns, in both directions. Each figure is the change of the output current from its idle
 value, averaged from 30 to 60 ns after the event starts. The lag runs from the moment the error
 passes 100 mV on the 150 mV step to the moment the output current has made 63 % of that change.
+
+| Full mode | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| lag, pull-down (ns) | 2.10 | 1.70 | 3.53 | 1.15 | 2.31 |
+| lag, pull-up (ns) | 2.42 | 2.09 | 3.76 | 1.62 | 2.72 |
+| lag on the 30 mV/ns ramp, down / up (ns) | 2.31 / 2.46 | 1.88 / 2.12 | 3.73 / 3.75 | 1.35 / 1.60 | 2.60 / 2.74 |
+| pull-down at 100 / 150 mV (uA) | 18.3 / 38.5 | 26.5 / 35.9 | 7.7 / 25.0 | 34.0 / 45.2 | 12.6 / 32.9 |
+| pull-up at 100 / 150 mV (uA) | 23.6 / 38.9 | 35.5 / 36.0 | 12.5 / 32.1 | 36.1 / 44.2 | 16.6 / 37.5 |
+| cap, pull-down / pull-up (uA) | 41.1 / 42.3 | 36.2 / 37.6 | 36.9 / 38.1 | 46.1 / 47.7 | 46.3 / 47.6 |
+
+The knee (three quarters of the cap) sits near 130 mV (down) and 120 mV (up) at typical, below
+100 mV at slow_cold and near 160 mV at slow_hot. In eco mode at typical the caps are 1.0 and
+1.1 uA and the lags 7 and 11 ns.
 
 ## Output-current cap
 
