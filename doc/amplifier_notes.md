@@ -75,8 +75,8 @@ passes 100 mV on the 150 mV step to the moment the output current has made 63 % 
 | pull-up at 100 / 150 mV (uA) | 23.6 / 38.9 | 35.5 / 36.0 | 12.5 / 32.1 | 36.1 / 44.2 | 16.6 / 37.5 |
 | cap, pull-down / pull-up (uA) | 41.1 / 42.3 | 36.2 / 37.6 | 36.9 / 38.1 | 46.1 / 47.7 | 46.3 / 47.6 |
 
-The knee (three quarters of the cap) sits near 130 mV (down) and 120 mV (up) at typical, below
-100 mV at slow_cold and near 160 mV at slow_hot. In eco mode at typical the caps are 1.0 and
+The knee (three quarters of the cap) sits near 130 mV (down) and 120 mV (up) at typical, about
+100 mV at slow_cold and 140 to 160 mV at slow_hot. In eco mode at typical the caps are 1.0 and
 1.1 uA and the lags 7 and 11 ns.
 
 ## Output-current cap
