@@ -202,3 +202,92 @@ Checked and found sound in that review: the top level's ties, the compliance loa
 load at slow_cold, and the CPU time (longest run 29 s, the spec stage 248 s). Not reviewed
 there: the crossings, the reference buffer loop beyond its figures, noise, PSRR, the model and
 layout.
+
+Revision 2
+----------
+
+The first cut collapsed in the load step because vrb sagged with vout, so the plan gained a
+reference reservoir, start-up with it, large-signal targets for the error amplifier and a
+higher idle current at vout. That revision went to two reviewers who had no part in it, one
+for the reservoir and the idle point and one for the amplifier's step targets, with the
+requirements, the plan and the first cut. They worked cases by hand. Cases R1 to R9 are theirs,
+and the table gives what the built circuit does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Go at vout does not damp the step. Once the pass device carries a milliamp, gmp Cgd
+       outweighs Go Cg about twenty times, so a larger shunt leaves the 10 MHz ring during
+       the edge and the limit cycle without an output-current cap.
+     - serious
+     - The amplifier's output current is capped by series limiters in both directions, and
+       the cap was set against ringing at the fast corners and undershoot at the slow ones.
+       The shunt sets the pass device's idle point and small-error gain, not damping. No
+       extra damping at the gate was needed.
+     - undershoot, step_rise and step_ripple (project rows, 24 mV peak to peak in the last
+       10 us before each edge) at every corner, both modes, 10 and 100 pF.
+   * - R2
+     - The falling line step stays above 100 mV, because R IB of 33 mV gives too little
+       pull-down at 100 to 150 mV of error to walk the gate down with vin.
+     - serious
+     - Full-mode LCMFB resistance raised (rhigh of 19 and 38 kohm beside the triode
+       devices), spending the higher Go of the 25 uA shunt on small-error gain. Bleed-only
+       load was rerun for the earlier limit cycle.
+     - line_step at every corner, 10 and 100 pF; phase_margin over the load sweep;
+       step_ripple.
+   * - R3
+     - A switched NMOS gate reservoir keeps a quarter to a third of its capacitance on vrb in
+       eco, which slows the eco start-up.
+     - serious
+     - The switched part is cmim with its bottom plate on the switch. Only the permanent
+       NMOS gate part (about 4.4 pF) stays on vrb in eco.
+     - startup_settle at slow_cold, eco, 100 pF.
+   * - R4
+     - A 5u/0.5u mode switch isolates a 24 pF reservoir (about 7 kohm at 1.5 V, ss, -40 C,
+       168 ns) and drops 140 to 280 mV at 20 to 40 uA.
+     - minor
+     - The switch is 30u/0.5u.
+     - reservoir_switch (project row, at most 1.2 kohm) at every corner, and at 1.5 V, ss,
+       -40 C in ``make crossings``; vrb_sag_mv in loadstep.
+   * - R5
+     - shift_fb (M4's gate) is left out of the slewing path. When vfb falls, M3 turns off and
+       only its IB sink pulls about 105 fF, 7 mV/ns at slow_cold.
+     - serious
+     - A cmim from vfb to shift_fb carries the edge, and M3's well sits at its own source so
+       that a falling vfb does not reverse-bias it. The phase margin was also run with the
+       capacitor removed.
+     - ea_lag_down and ea_lag_up (ea_step bench) at every corner; undershoot at slow_cold.
+   * - R6
+     - No kit resistor holds a V/R cap within 35 to 45 uA over the corners, and M8 (4u/1u)
+       cannot carry 40 uA at slow_cold.
+     - serious
+     - The cap is vrb across 600 kohm of rppd in a small loop that senses vrb with a gate
+       only, mirrored into a series limiter on M8 and on M5. M8 and M5 are 10u/0.5u.
+     - ea_cap_down and ea_cap_up at every corner.
+   * - R7
+     - A knee set at 100 mV at 27 C falls to 78 mV when cold, where the loop collapses at
+       slow_cold and rings at fast_cold.
+     - serious
+     - The knee is set near 125 mV at typical and follows temperature with nUT.
+     - ea_knee rows (current at 100 and 150 mV of error as a share of the cap) at every
+       corner; undershoot at every corner.
+   * - R8
+     - The pull-up had no target. Scaled with the pull-down it would reach about 120 uA and
+       limit-cycle, and its path through M9/M10 is slow.
+     - serious
+     - The same limiter reference caps M5, and the up-side LCMFB resistor is half the down
+       side's so that both knees sit together.
+     - ea_lag_up, ea_cap_up, step_rise and step_ripple.
+   * - R9
+     - A 25 uA shunt gated from shift_ref couples a fifth to two fifths of every move of vfb
+       into M1's gate.
+     - serious
+     - The shunt has its own level-shifting diode off vrb and its own sink.
+     - ea_lag_up; step_rise.

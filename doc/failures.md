@@ -138,3 +138,77 @@ After the gate capacitors went in, two of the NMOS rows list different tracks, a
 patch failed on its second hunk, so the fault run reported an error instead of a catch. Both bias
 fault patches were regenerated against the new script with their opening lines unchanged, and
 both faults are caught again.
+
+## Error amplifier knee too sharp with triode-only LCMFB resistors
+
+With the new output limiters, a 1:12 output copy and the first-cut LCMFB resistors, the
+amplifier's step bench at typical gave the full cap (37 uA) already at 100 mV of error, far
+sharper than the 125 mV knee wanted. The triode devices saturate at large Vds, so R grows with
+the error and the down node snaps. Full-mode rhigh resistors of 19 kohm (up side) and 38 kohm
+(down side) now dominate R, and the knee is near 130 mV at typical.
+
+## Pull-down creeping for 40 ns after an error step
+
+With M3's well at vrb, a falling vfb reverse-biased M3's source, so shift_fb had to settle a
+further 40 mV on its IB sink alone after the cmim had carried the edge. The held pull-down
+rose from 27 uA at 10 ns to 38 uA at 45 ns (read from a scratch deck), and the lag was 4.7 ns at typical. M3's well is
+now at its own source (its drain is held low by its sink), and the lag is 2.1 ns at typical.
+With the well back at vrb on the final output stage, the lag was 2.5 ns at typical and 6.9 ns
+at slow_hot, and the undershoot at slow_cold rose from 243 to 281 mV, although the falling line
+step at typical fell from 115 to 97 mV.
+
+## Eco operating point stuck low at slow_cold
+
+Not fixed. In the 30-sample DC load sweep at slow_cold, eco mode, one sample starts from an
+operating point with vout near 0.36 V and vrb near 0.79 V, where every current in the amplifier
+is a few nA (sample 5 with M3's well at vfb, sample 21 with it at vrb). The start-up and
+function transients at slow_cold, eco, do regulate, so this is a DC solution of a very slow
+state rather than a seen latch, but dc_error_high and dc_error_low cannot be measured there.
+
+## Pull-up stronger than pull-down
+
+M1's source at vfb sits above its well (vrb) when vfb rises, so the pull-up had a knee about
+40 mV lower than the pull-down (read from a scratch deck). The up-side full-mode resistor is half the down side's, which
+brings the knees within about 15 mV without an idle offset, since no current flows in the
+resistors at balance.
+
+## Output-current cap following vrb
+
+The limiter reference senses vrb, so the pull-down cap fell from 41 to 35 uA as vrb sagged
+during a held 300 mV error. The sense input now sees vrb through a 1 us rhigh and cmim filter,
+and the cap holds 41 to 39 uA (both read from scratch decks).
+
+## Output-current cap spread over the corners
+
+Not fixed. The cap is vrb across rppd, and rppd alone moves -10 % (wcs) to +10 % (bcs) over the
+corners. The step bench gives 36 to 46 uA (pull-down) against the 40 to 45 uA window, which is
+narrower than the resistor's own corner spread. Compensating the spread with a second kit
+resistor does not work, since rhigh moves the same way and has a TC of -2300 ppm/K.
+
+## Falling line step above 100 mV
+
+Not fixed. The falling edge gives 115 mV at typical and 119 mV at slow_hot. Read from a scratch
+deck at typical, the amplifier holds 35 to 70 mV of error during the edge, at which M4 draws 2
+to 3 uA more from vrb, and vrb sags 55 to 58 mV on its reservoir, so half the deviation is the
+reference's sag. At slow_cold (186 mV at 10 pF, 284 mV at 100 pF) the bias block's start-up leg
+fires as vin falls through about 2.05 V (its kick node rises to 0.9 V), nb_ea surges about
+tenfold for 100 ns, and vout swings by 200 to 300 mV. The same misfire is seen with the first
+cut's amplifier. Tried on scratch decks without success: a full-mode shunt sink from a resistor
+instead of nb_ea (130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no
+change), and twice the LCMFB resistance at half the idle ratio (101 mV at typical, but a knee
+near 100 mV, too sharp).
+
+## Eco limit cycle at 0.3 mA after the limiters replaced the source resistor
+
+With the limiters alone (about 2 uA each way in eco mode) and no source resistor, the eco loop
+limit-cycled at 2.5 MHz with 260 mV peak to peak on the 0.3 mA plateau of the function bench at
+typical (error_mv 120). The eco transfer had lost the softening of the old shared resistor and
+was four times sharper at idle. The shared 156 kohm source resistor is back under the limiters,
+shorted in full mode, and the plateau is flat again (error_mv 12.5).
+
+## Limits weakened by the full-mode tail switch
+
+With the limiters' sources on the shared tail node and the limit diode at vss, the switch's drop
+came off the limiters' gate drive, and the full-mode caps fell by 4 to 5 % (39.5 and 40.6 uA at
+typical). In eco mode the release overshoot rose to 379 mV. The limit diode now sits on the same
+tail node, and two pb_ea units feed it in eco mode (release overshoot 144 mV at typical).
