@@ -1,22 +1,10 @@
 .subckt tumra_ea vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate
 
-* STABILITY
-* Two-node loop (gate Cg, vout Cout and Go, coupled by Cgd and gmp) keeps
-* 45 degrees while Gm gmp Cg Cout <= (Go Cg + gmp Cgd)^2.
-* Typical figures: Cg 3.6 pF, Cgd 0.6 pF, Go 138 uS full and 15 uS eco.
-* Bleed-only load (gmp 0.32 mS full, 0.12 mS eco) allows
-*   full Gm <= 4.1 uS at 100 pF and 41 uS at 10 pF
-*   eco  Gm <= 0.37 uS at 100 pF and 3.7 uS at 10 pF
-* Worst load (gmp = Go Cg / Cgd, near 33 uA in full) allows Gm <= 4 Go Cgd / Cout
-*   full Gm <= 3.3 uS at 100 pF and 33 uS at 10 pF
-*   eco  Gm <= 0.36 uS at 100 pF and 3.6 uS at 10 pF, below bleed-only load
-* The idle Gm is 1.95 uS full and 0.17 uS eco.
-* mode_eco is not used, because every mode switch sits near vss and an NMOS passes it.
-
 * REFERENCE INPUT FEED
-* 2 IB into vrb so that the reference buffer idles at zero output current
+* one IB each for M2, M4 and the shunt diode, so the reference buffer idles at zero output current
 xmfeed1 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmfeed2 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfeed3 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
@@ -25,6 +13,8 @@ xm3 shift_fb shift_fb vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p 
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink (about 105 fF).
+xcshift vfb shift_fb cap_cmim w=20u l=20u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
@@ -34,13 +24,16 @@ xm1 up shift_ref vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69
 xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
 * SHUNT CONDUCTANCE AT VFB
-* 4x input device, 4 IB of source-input conductance for Go
-xmshunt vss shift_ref vfb vrb sg13_hv_pmos w=180u l=0.5u ng=16 as=37.58p ad=34.2p ps=209.2u pd=186.1u
+* Own diode and sink, so that vfb does not couple through the shunt's gate into M1's gate.
+xmshuntref shift_shunt shift_shunt vrb vrb sg13_hv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.92p ps=18.96u pd=6.32u
+xmsinkshunt shift_shunt nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 16 diodes, about 25 uA in full mode
+xmshunt vss shift_shunt vfb vrb sg13_hv_pmos w=192u l=0.5u ng=16 as=28.56p ad=26.4p ps=223.6u pd=208.4u
 
 * LCMFB CORE
-* 100 squares, deep weak inversion keeps the triode gate stack low
-xm6 up common vss vss sg13_hv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xm7 down common vss vss sg13_hv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* 240 squares, weak inversion, 12 times the output devices
+xm6 up common vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=21.6p ad=20.4p ps=151.6u pd=136.8u
+xm7 down common vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=21.6p ad=20.4p ps=151.6u pd=136.8u
 * short and wide triode devices, about 1.5 times the design R at Vds near 0
 xmr1 up rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -48,28 +41,46 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
 * 72 kohm added in full mode, bound three times the full design R
-xr1full up full_up vss rhigh w=0.5u l=24.3u
-xr2full down full_down vss rhigh w=0.5u l=24.3u
+xr1full up full_up vss rhigh w=0.5u l=10u
+xr2full down full_down vss rhigh w=0.5u l=10u
 * 5u/0.5u switches, about 7 kohm on at 1.5 V, ss, -40 C by hand estimate, a tenth of the 72 kohm
-xsw1 full_up mode_full common vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsw2 full_down mode_full common vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * OUTPUT STAGE
-* The 1:25 copies idle at IB/25 for a small Gm. Under a large error the
-* triode resistors saturate and d6/d7 swing to about 1 V, which drives these
-* small devices into strong inversion for the slew current.
-xm5 mirror up out_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm8 gate down out_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 10 squares, L 1 um for output resistance at the gate
-xm9 mirror mirror vin vin sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm10 gate mirror vin vin sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* Shared source resistor caps the output current (pull-down 1.7 uA eco and 15 uA
-* full, pull-up 4.5 uA eco and 46 uA full).
-* Without it the loop limit-cycled after start-up and on load steps.
-xrtail out_tail vss vss rhigh w=0.5u l=57.5u
-xrtailfull out_tail tail_full vss rhigh w=0.5u l=2.84u
-* same switch size as the LCMFB switches
-xswtail tail_full mode_full vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 20 squares for 42 uA at slow_cold with the down node below vrb
+xm5 mirror up limit_up vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm8 gate down limit_down vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 42 uA at VSG under 1 V, ss, -40 C
+xm9 mirror mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88u pd=20.68u
+xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88u pd=20.68u
+
+* OUTPUT CURRENT LIMITERS
+* 21 limit units each, in series with the output devices' sources
+xmlimup limit_up limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
+xmlimdown limit_down limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
+xmlimdiode limit limit vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* eco reference, one pb_ea unit
+xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xswlimeco limit mode_full lim_eco vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* LIMIT REFERENCE
+* vrb across rppd, sensed by a gate only, since the reference buffer cannot source DC current
+xmconvtail conv_tail nb_ea vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmconvinm conv_mirror conv conv_tail vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmconvinp conv_gate vrb_slow conv_tail vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmconvload conv_mirror conv_mirror vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmconvout conv_gate conv_mirror vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 uA through 600 kohm
+xmconvsrc conv conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmconvcopy limit conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrconv conv conv_low vss rppd w=0.5u l=57.7u b=19
+xswconv conv_low mode_full vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Senses vrb through a 1 us filter, so that the cap does not follow vrb's sag in a step.
+xrconvfilter vrb vrb_slow vss rhigh w=0.5u l=92u b=3
+xcconvfilter vrb_slow vss cap_cmim w=26u l=26u
+* Miller compensation across the source device
+xcconv conv_gate conv cap_cmim w=18u l=18u
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes
@@ -83,7 +94,7 @@ xrreffull ref_mid ref_full vss rhigh w=0.5u l=15u
 * same switch size as the LCMFB switches
 xswref ref_full mode_full ref_low vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * half of M6 at half its current
-xmref2 ref_low ref_low vss vss sg13_hv_nmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xmref2 ref_low ref_low vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
 
 * Replica branch. The common-gate device holds the replica triode at the Rref drop,
 * and its gate node drives the LCMFB triode gates. It clamps at vin.
@@ -94,6 +105,6 @@ xmcg rgate ref_top rep_top vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps
 * copy of the LCMFB triode device, same size
 xmrrep rep_top rgate rep_low vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * copy of xmref2, half of M6
-xmrep rep_low rep_low vss vss sg13_hv_nmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xmrep rep_low rep_low vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
 
 .ends tumra_ea
