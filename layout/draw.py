@@ -17,6 +17,10 @@ LAYERS = {
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
@@ -86,6 +90,17 @@ class Sheet:
         self.square("Via2", x, y, 0.19)
         self.box("Metal3", x - TRACK / 2, y - PAD / 2, x + TRACK / 2, y + PAD / 2)
 
+    def via3(self, x, y):
+        self.box("Metal3", x - TRACK / 2, y - PAD / 2, x + TRACK / 2, y + PAD / 2)
+        self.square("Via3", x, y, 0.19)
+        self.box("Metal4", x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2)
+
+    def stack(self, x, y):
+        """Metal1 up to Metal3, as on a tap strip under a column."""
+        self.via1(x, y)
+        self.via2(x, y)
+        self.square("Metal2", x, y, PAD)  # M2.d area
+
     def label(self, layer, text, x, y):
         self.top.shapes(self.text[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -100,6 +115,13 @@ class Sheet:
         device = Device(name, placed, self.layout)
         placed.transform(db.DTrans(x - device.left, y - device.bottom))
         return Device(name, placed, self.layout)
+
+    def cell(self, pcell, params, x, y):
+        """Place a kit cell by its origin."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {pcell}")
+        return self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
     def tap(self, pcell, x1, x2, y, height):
         cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{x2 - x1:.3f}u", "l": f"{height}u"})
@@ -212,15 +234,19 @@ class Stack:
             channel.draw()
 
 
-def columns(sheet, channels, places):
-    """A Metal3 column for every net that has tracks in more than one channel."""
+def columns(sheet, channels, places, ends=None):
+    """A Metal3 column for every net that has tracks in more than one channel.
+    ends: further heights by net that a column must reach, where the caller draws its own via."""
+    ends = ends or {}
     tracks = {}
     for channel in channels:
         for net, xs in channel.span.items():
             if xs:
                 tracks.setdefault(net, []).append((channel.y[net], min(xs), max(xs)))
+    for net in ends:
+        tracks.setdefault(net, [])
     for net, items in tracks.items():
-        if len(items) < 2:
+        if len(items) + len(ends.get(net, [])) < 2:
             continue
         if net not in places:
             raise KeyError(f"net {net} spans {len(items)} channels and has no column")
@@ -228,5 +254,6 @@ def columns(sheet, channels, places):
         for y, low, high in items:
             sheet.line("Metal2", min(low, x) - PAD / 2, y, max(high, x) + PAD / 2, y, TRACK)
             sheet.via2(x, y)
-        sheet.line("Metal3", x, min(item[0] for item in items), x, max(item[0] for item in items), TRACK)
+        heights = [item[0] for item in items] + list(ends.get(net, []))
+        sheet.line("Metal3", x, min(heights), x, max(heights), TRACK)
     return tracks

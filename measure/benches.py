@@ -1,6 +1,6 @@
 import os
 
-from . import figures
+from . import amplifier, figures
 from . import raw
 
 TARGET = 1.2
@@ -194,6 +194,7 @@ TRANSIENT = {
     "startup": ("startup.raw", startup),
     "bias_startup": ("bias_startup.raw", bias_startup),
     "bias_alone": ("bias_alone.raw", bias_alone),
+    "ea_step": ("ea_step.raw", amplifier.ea_step),
 }
 SWEEP = {
     "dcerror": ("dcerror.raw", dcerror),

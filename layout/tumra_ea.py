@@ -1,0 +1,316 @@
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tumra_ea.gds"
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "tumra_ea.spice")
+CELL = "tumra_ea"
+
+N = "nmosHV"
+P = "pmosHV"
+PCELLS = {"sg13_hv_nmos": N, "sg13_hv_pmos": P, "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
+
+LEFT = -3.0     # tap strips start here, under the supply spines
+RIGHT = 101.5
+SPINE = (-2.9, -2.0)
+FOLD = 57.0     # longest resistor segment that is drawn straight
+
+
+# NETLIST
+def read_netlist(path):
+    """Instances of the cell as {name: (nodes, model, parameters)}, sizes in um."""
+    with open(path) as handle:
+        lines = []
+        for line in handle:
+            line = line.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line.strip())
+    instances, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if not words[0].lower().startswith("x"):
+                raise ValueError(f"{path}: {words[0]} is not a subcircuit instance")
+            values = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            nodes, model = values[:-1], values[-1]
+            if model not in PCELLS:
+                raise ValueError(f"{path}: {words[0]} is a {model}, which has no PCell here")
+            sizes = {key: microns(value) for key, value in params.items() if key in ("w", "l")}
+            sizes["ng"] = int(params.get("ng", 1))
+            sizes["b"] = int(params.get("b", 0))
+            instances[words[0]] = (nodes, model, sizes)
+    if not instances:
+        raise ValueError(f"{path}: no subcircuit {CELL}")
+    return instances
+
+
+def microns(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)u?", value)
+    if not match:
+        raise ValueError(f"size {value} is not in microns")
+    return float(match.group(1))
+
+
+NETLIST_DEVICES = read_netlist(NETLIST)
+PLACED = {}
+
+
+def take(name, units):
+    if name not in NETLIST_DEVICES:
+        raise KeyError(f"{name} is placed but is not in {CELL}")
+    if name in PLACED:
+        raise KeyError(f"{name} is placed twice")
+    PLACED[name] = units
+    return NETLIST_DEVICES[name]
+
+
+# MOS UNITS
+def unit(name, count):
+    """w, l and ng of one of count equal parts, which sit in parallel."""
+    nodes, model, size = NETLIST_DEVICES[name]
+    if size["ng"] % count == 0:
+        return size["w"] / count, size["l"], size["ng"] // count
+    if size["ng"] == 1:
+        return size["w"] / count, size["l"], 1
+    raise ValueError(f"{name} with {size['ng']} fingers does not split into {count} units")
+
+
+def strips(source, drain, fingers):
+    return " ".join([source, drain] * ((fingers + 1) // 2) + [source] * (1 - fingers % 2))
+
+
+def mos(name, count=1):
+    nodes, model, size = take(name, count)
+    drain, gate, source, _ = nodes
+    w, l, ng = unit(name, count)
+    return [(f"{name}_{number}", PCELLS[model], round(w, 3), l, ng, strips(source, drain, ng), gate)
+            for number in range(count)]
+
+
+def pattern(letters, legend, tap):
+    """Units in the order of letters, with - a shorted dummy as large as the legend's first unit."""
+    units = {letter: iter(mos(name, letters.count(letter))) for letter, name in legend.items()}
+    lead = next(iter(legend.values()))
+    model = NETLIST_DEVICES[lead][1]
+    w, l, ng = unit(lead, letters.count(next(iter(legend))))
+    entries = []
+    for number, letter in enumerate(letters):
+        if letter == "-":
+            entries.append((f"dummy_{lead}_{number}", PCELLS[model], round(w, 3), l, ng, strips(tap, tap, ng), tap))
+        else:
+            entries.append(next(units[letter]))
+    return entries
+
+
+# PASSIVES
+def bend_length(w, ps=0.18):
+    """Length that the kit's rhigh model adds for each bend, 2 weff / kappa + ps."""
+    return 2 / 1.85 * (w - 0.04) + ps
+
+
+def resistor(name, rotation=0):
+    nodes, model, size = take(name, 1)
+    w, l, b = size["w"], size["l"], size["b"]
+    # A long straight rhigh is folded, with its segments shortened so that the model's total length stays.
+    if model == "rhigh" and b == 0 and l > FOLD:
+        segments = math.ceil(l / FOLD)
+        b = segments - 1
+        l = round((l - b * bend_length(w)) / segments, 2)
+    params = {"w": f"{w}u", "l": f"{l}u", "b": b}
+    if rotation == 0 and b % 2:
+        pads = f"{nodes[0]}:down {nodes[1]}:down"
+    else:
+        pads = f"{nodes[0]}:down {nodes[1]}:up"
+    return (name, PCELLS[model], params, rotation, pads)
+
+
+def capacitor(sheet, name, x, y, lane):
+    """A cmim with its plates brought out to the left on Metal4: returns {net: (x, y)} of the Metal4 ends.
+    Each capacitor takes its own lane, so that the Metal4 lines of the ones further right pass clear."""
+    nodes, model, size = take(name, 1)
+    top, bottom = nodes
+    w, l = size["w"], size["l"]
+    sheet.cell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    # bottom plate on Metal5 by a tab at its lower left, top plate on TopMetal1 by a tab higher up
+    low, high = y + 1.5 + 2.0 * lane, y + 9.0 + 2.0 * lane
+    if high > y + l - 1.5:
+        raise ValueError(f"{name} is too short for its lane")
+    sheet.box("Metal5", x - 3.0, low - 0.4, x, low + 0.4)
+    sheet.cell("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5"}, x - 2.5, low)
+    sheet.box("TopMetal1", x - 5.0, high - 0.9, x + 2.0, high + 0.9)
+    sheet.cell("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1"}, x - 4.2, high)
+    return {bottom: (x - 2.5, low), top: (x - 4.2, high)}
+
+
+# ROWS
+def row_nets(entries, tap):
+    below, above = [], []
+    for entry in entries:
+        if len(entry) == 7:
+            pins, gate = [(net, "down") for net in entry[5].split()], entry[6]
+        else:
+            pins, gate = [tuple(item.split(":")) for item in entry[4].split()], None
+        for net, side in pins:
+            target = below if side == "down" else above
+            if net != tap and net not in target:
+                target.append(net)
+        if gate and gate != tap and gate not in above:
+            above.append(gate)
+    return below, above
+
+
+def centroids(sheet, stack, letters, legend):
+    """Every device of a common-centroid group must have its units centred on one x."""
+    found = {}
+    for name in legend.values():
+        xs = [(device.left + device.right) / 2 for key, device in stack.devices.items()
+              if key.rsplit("_", 1)[0] == name]
+        found[name] = sum(xs) / len(xs)
+    spread = max(found.values()) - min(found.values())
+    if spread > 0.005:
+        raise ValueError(f"{letters}: centroids {found} differ by {spread:.3f} um")
+    return found
+
+
+# PLACEMENT
+CORE = ("-ABBAABBAABBA-", {"A": "xm6", "B": "xm7"})
+OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
+TRIODE = ("-ABCCBA-", {"A": "xmr1", "B": "xmr2", "C": "xmrrep"})
+REPLICA_PAIR = ("-ABBA-", {"A": "xmref1", "B": "xmcg"})
+# 21 units each about the diode: mirrored pairs, and three pairs split so that both sums still agree
+LIMITERS = ("-ABBAABBAABBAABBAAB" + "ABBCAAB" + "BAABBAABBAABBAABBA-",
+            {"A": "xmlimup", "B": "xmlimdown", "C": "xmlimdiode"})
+MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
+QUAD = ("-ABCDDCBA-", {"A": "xm1", "B": "xm2", "C": "xm3", "D": "xm4"})
+
+# one Metal3 column for each net that leaves its channel
+COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "gate", "mode_eco",
+           "shift_ref", "shift_fb", "shift_shunt", "up", "down", "common", "rgate", "mirror",
+           "limit_up", "limit_down", "limit", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
+           "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
+           "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
+PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
+
+
+def main():
+    sheet = draw.Sheet(CELL)
+    stack = draw.Stack(sheet, 0.0)
+    groups = []
+    ends = {"vss": [], "vrb": []}
+
+    def row(entries, tap, gap=0.2, x=0.0):
+        below, above = row_nets(entries, tap)
+        stack.row(entries, below, above, x=x, gap=gap)
+
+    def group(spec, tap):
+        groups.append(spec)
+        return pattern(*spec, tap)
+
+    # NMOS ROWS
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    row(group(LIMITERS, "vss"), "vss", gap=0.0)
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep"), "vss")
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    row(group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
+        + mos("xsw1") + mos("xsw2") + mos("xswconv") + mos("xswref"), "vss")
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    row(mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
+        + mos("xmconvinp") + group(REPLICA_PAIR, "vss")
+        + [resistor("xrconv"), resistor("xr1"), resistor("xr2"), resistor("xrref"),
+           resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss", gap=0.6)
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    row([resistor("xrconvfilter", 90)], "vss")
+    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+    sheet.box("Metal1", SPINE[0], ends["vss"][0], SPINE[1], ends["vss"][-1])
+    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][0])
+
+    # PMOS ROWS AT VIN
+    # The well runs 1 um beyond the ntap strips, above the 0.62 um that ties need inside ThickGateOx.
+    well_bottom = stack.y + 2.0
+    stack.y = well_bottom + 1.0
+    ties = [stack.tap("ntap1", "vin", LEFT, RIGHT, 1.0)]
+    row(mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
+        + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
+        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout")
+        + group(MIRROR, "vin"), "vin", gap=0.0)
+    ties.append(stack.tap("ntap1", "vin", LEFT, RIGHT, 1.0))
+    sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
+    sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
+    sheet.box("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, stack.y + 1.0)
+
+    # PMOS ROWS AT VRB
+    # The input devices, level shifters and shunt have their own well at vrb, 3 um clear of the vin well.
+    well_bottom = stack.y + 4.0
+    stack.y = well_bottom + 1.0
+    ends["vrb"].append(stack.tap("ntap1", "vrb", LEFT, RIGHT, 1.0))
+    row(group(QUAD, "vrb") + mos("xmshuntref") + mos("xmshunt"), "vrb", gap=0.0)
+    ends["vrb"].append(stack.tap("ntap1", "vrb", LEFT, RIGHT, 1.0))
+    sheet.box("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, stack.y + 1.0)
+
+    # CAPACITORS
+    plates = {}
+    base = stack.y + 3.0
+    x = 8.0
+    for lane, name in enumerate(["xcshift", "xcconvfilter", "xcconv"]):
+        for net, place in capacitor(sheet, name, x, base, lane).items():
+            plates.setdefault(net, []).append(place)
+        x += NETLIST_DEVICES[name][2]["w"] + 8.0
+
+    missing = sorted(set(NETLIST_DEVICES) - set(PLACED))
+    if missing:
+        raise KeyError(f"{', '.join(missing)} of {CELL} not placed")
+
+    # WIRING
+    stack.draw()
+    places = {net: 0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS)}
+    for net in ends:
+        for y in ends[net]:
+            sheet.stack(places[net], y)
+    for net, items in plates.items():
+        for x_end, y in items:
+            sheet.line("Metal4", places[net] - draw.PAD / 2, y, x_end, y, draw.TRACK)
+            sheet.via3(places[net], y)
+            ends.setdefault(net, []).append(y)
+    # a port on one track only still gets a column stub to carry its label
+    for net in PORTS:
+        heights = [channel.y[net] for channel in stack.channels if channel.span.get(net)]
+        if len(heights) + len(ends.get(net, [])) == 1:
+            ends.setdefault(net, []).append(heights[0] + 1.0)
+    tracks = draw.columns(sheet, stack.channels, places, ends)
+    top = max(max([y for y, _, _ in tracks.get(net, [])] + ends.get(net, [0])) for net in PORTS)
+    for net in PORTS:
+        heights = [y for y, _, _ in tracks.get(net, [])] + ends.get(net, [])
+        if not heights:
+            # a port of the schematic that no device uses
+            sheet.line("Metal3", places[net], top - 1.0, places[net], top, draw.TRACK)
+            heights = [top]
+        sheet.label("Metal3", net, places[net], max(heights))
+
+    for letters, legend in groups:
+        centroids(sheet, stack, letters, legend)
+
+    # one thick-oxide region over the whole cell
+    outline = sheet.top.dbbox()
+    sheet.box("ThickGateOx", outline.left - 0.5, outline.bottom - 0.5, outline.right + 0.5, outline.top + 0.5)
+
+    widest = max(device.right for device in stack.devices.values())
+    if widest > RIGHT - 1.0:
+        raise ValueError(f"a row reaches x = {widest:.2f} um, beyond the tap strips")
+    sheet.save(OUTPUT)
+    print(f"{OUTPUT}: {outline.width():.2f} um x {outline.height():.2f} um, {len(PLACED)} devices "
+          f"in {len(stack.devices)} units placed")
+
+
+main()
