@@ -7,7 +7,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 PROPERTIES = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 # drawn layers only, so that markers and pin shapes do not hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0), (128, 0),
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0), (128, 0), (36, 0),
          (8, 25), (10, 25), (30, 25)}
 
 

@@ -15,9 +15,9 @@ P = "pmosHV"
 PCELLS = {"sg13_hv_nmos": N, "sg13_hv_pmos": P, "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
 
 LEFT = -3.0     # tap strips start here, under the supply spines
-RIGHT = 101.5
+RIGHT = 110.0
 SPINE = (-2.9, -2.0)
-FOLD = 57.0     # longest resistor segment that is drawn straight
+FOLD = 14.0     # longest rhigh segment that is drawn straight
 
 
 # NETLIST
@@ -63,15 +63,15 @@ def microns(value):
 
 
 NETLIST_DEVICES = read_netlist(NETLIST)
-PLACED = {}
+PLACED = set()
 
 
-def take(name, units):
+def take(name):
     if name not in NETLIST_DEVICES:
         raise KeyError(f"{name} is placed but is not in {CELL}")
     if name in PLACED:
         raise KeyError(f"{name} is placed twice")
-    PLACED[name] = units
+    PLACED.add(name)
     return NETLIST_DEVICES[name]
 
 
@@ -91,7 +91,7 @@ def strips(source, drain, fingers):
 
 
 def mos(name, count=1):
-    nodes, model, size = take(name, count)
+    nodes, model, size = take(name)
     drain, gate, source, _ = nodes
     w, l, ng = unit(name, count)
     return [(f"{name}_{number}", PCELLS[model], round(w, 3), l, ng, strips(source, drain, ng), gate)
@@ -120,7 +120,7 @@ def bend_length(w, ps=0.18):
 
 
 def resistor(name, rotation=0):
-    nodes, model, size = take(name, 1)
+    nodes, model, size = take(name)
     w, l, b = size["w"], size["l"], size["b"]
     # A long straight rhigh is folded, with its segments shortened so that the model's total length stays.
     if model == "rhigh" and b == 0 and l > FOLD:
@@ -138,7 +138,7 @@ def resistor(name, rotation=0):
 def capacitor(sheet, name, x, y, lane):
     """A cmim with its plates brought out to the left on Metal4: returns {net: (x, y)} of the Metal4 ends.
     Each capacitor takes its own lane, so that the Metal4 lines of the ones further right pass clear."""
-    nodes, model, size = take(name, 1)
+    nodes, model, size = take(name)
     top, bottom = nodes
     w, l = size["w"], size["l"]
     sheet.cell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
@@ -170,13 +170,14 @@ def row_nets(entries, tap):
     return below, above
 
 
-def centroids(sheet, stack, letters, legend):
-    """Every device of a common-centroid group must have its units centred on one x."""
+def centroids(stack, letters, legend):
+    """Every device of a common-centroid group that has two units or more must be centred on one x."""
     found = {}
     for name in legend.values():
         xs = [(device.left + device.right) / 2 for key, device in stack.devices.items()
               if key.rsplit("_", 1)[0] == name]
-        found[name] = sum(xs) / len(xs)
+        if len(xs) > 1:
+            found[name] = sum(xs) / len(xs)
     spread = max(found.values()) - min(found.values())
     if spread > 0.005:
         raise ValueError(f"{letters}: centroids {found} differ by {spread:.3f} um")
@@ -188,11 +189,13 @@ CORE = ("-ABBAABBAABBA-", {"A": "xm6", "B": "xm7"})
 OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
 TRIODE = ("-ABCCBA-", {"A": "xmr1", "B": "xmr2", "C": "xmrrep"})
 REPLICA_PAIR = ("-ABBA-", {"A": "xmref1", "B": "xmcg"})
-# 21 units each about the diode: mirrored pairs, and three pairs split so that both sums still agree
-LIMITERS = ("-ABBAABBAABBAABBAAB" + "ABBCAAB" + "BAABBAABBAABBAABBA-",
+# 21 and 22 units in mirrored pairs about slot 23 of 47, with the odd three of xmlimup (slots 21, 22 and 26)
+# balanced by the diode and three inner dummies
+LIMITERS = ("-ABBAABBAABBAABBAABBB" + "CAA---A" + "BBBAABBAABBAABBAABBA-",
             {"A": "xmlimup", "B": "xmlimdown", "C": "xmlimdiode"})
 MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
-QUAD = ("-ABCDDCBA-", {"A": "xm1", "B": "xm2", "C": "xm3", "D": "xm4"})
+INPUTS = ("-ABCCBA-", {"A": "xm1", "B": "xm2", "C": "xm4"})
+SHIFTER = ("-AA-", {"A": "xm3"})
 
 # one Metal3 column for each net that leaves its channel
 COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "gate", "mode_eco",
@@ -207,9 +210,14 @@ def main():
     sheet = draw.Sheet(CELL)
     stack = draw.Stack(sheet, 0.0)
     groups = []
-    ends = {"vss": [], "vrb": []}
+    ends = {"vss": [], "vrb": [], "vfb": []}
 
     def row(entries, tap, gap=0.2, x=0.0):
+        for entry in entries:
+            if len(entry) == 7 and not entry[0].startswith("dummy_"):
+                bulk = NETLIST_DEVICES[entry[0].rsplit("_", 1)[0]][0][3]
+                if bulk != tap:
+                    raise ValueError(f"{entry[0]} has its bulk at {bulk} but sits in a row tied to {tap}")
         below, above = row_nets(entries, tap)
         stack.row(entries, below, above, x=x, gap=gap)
 
@@ -217,56 +225,58 @@ def main():
         groups.append(spec)
         return pattern(*spec, tap)
 
+    def well(net, rows, space):
+        """PMOS rows between ntap strips in one n-well, which runs 1 um beyond the strips."""
+        bottom = stack.y + space
+        stack.y = bottom + 1.0
+        ties = [stack.tap("ntap1", net, LEFT, RIGHT, 1.0)]
+        for entries in rows:
+            row(entries, net, gap=0.0)
+            ties.append(stack.tap("ntap1", net, LEFT, RIGHT, 1.0))
+        sheet.box("NWell", LEFT - 1.0, bottom, RIGHT + 1.0, stack.y + 1.0)
+        return bottom, ties
+
     # NMOS ROWS
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep"), "vss")
+    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
+        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswconv") + mos("xswref")
+        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
+        + mos("xmconvinp") + group(REPLICA_PAIR, "vss"), "vss")
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row(group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
-        + mos("xsw1") + mos("xsw2") + mos("xswconv") + mos("xswref"), "vss")
+
+    # RESISTORS
+    row([resistor("xrconv", 90), resistor("xr1"), resistor("xr2"), resistor("xrref")], "vss", gap=0.6)
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row(mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
-        + mos("xmconvinp") + group(REPLICA_PAIR, "vss")
-        + [resistor("xrconv"), resistor("xr1"), resistor("xr2"), resistor("xrref"),
-           resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss", gap=0.6)
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row([resistor("xrconvfilter", 90)], "vss")
+    row([resistor("xrconvfilter", 90), resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss",
+        gap=0.6)
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
     sheet.box("Metal1", SPINE[0], ends["vss"][0], SPINE[1], ends["vss"][-1])
     sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][0])
 
-    # PMOS ROWS AT VIN
-    # The well runs 1 um beyond the ntap strips, above the 0.62 um that ties need inside ThickGateOx.
-    well_bottom = stack.y + 2.0
-    stack.y = well_bottom + 1.0
-    ties = [stack.tap("ntap1", "vin", LEFT, RIGHT, 1.0)]
-    row(mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
+    # PMOS ROWS
+    # The well at vin clears the last ptap strip by 2 um. M3 has its own well at vfb, and the input devices,
+    # the other level shifter and the shunt theirs at vrb, each 3 um clear of the last.
+    vin_bottom, ties = well("vin", [
+        mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
         + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
-        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout")
-        + group(MIRROR, "vin"), "vin", gap=0.0)
-    ties.append(stack.tap("ntap1", "vin", LEFT, RIGHT, 1.0))
+        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + group(MIRROR, "vin")],
+        2.0)
     sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
     sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
-    sheet.box("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, stack.y + 1.0)
-
-    # PMOS ROWS AT VRB
-    # The input devices, level shifters and shunt have their own well at vrb, 3 um clear of the vin well.
-    well_bottom = stack.y + 4.0
-    stack.y = well_bottom + 1.0
-    ends["vrb"].append(stack.tap("ntap1", "vrb", LEFT, RIGHT, 1.0))
-    row(group(QUAD, "vrb") + mos("xmshuntref") + mos("xmshunt"), "vrb", gap=0.0)
-    ends["vrb"].append(stack.tap("ntap1", "vrb", LEFT, RIGHT, 1.0))
-    sheet.box("NWell", LEFT - 1.0, well_bottom, RIGHT + 1.0, stack.y + 1.0)
+    ends["vfb"] += well("vfb", [group(SHIFTER, "vfb")], 4.0)[1]
+    ends["vrb"] += well("vrb", [group(INPUTS, "vrb") + mos("xmshuntref") + mos("xmshunt")], 4.0)[1]
 
     # CAPACITORS
+    # stacked at the right, over the empty ends of the PMOS rows
     plates = {}
-    base = stack.y + 3.0
-    x = 8.0
-    for lane, name in enumerate(["xcshift", "xcconvfilter", "xcconv"]):
-        for net, place in capacitor(sheet, name, x, base, lane).items():
+    y = vin_bottom + 1.0
+    for name in ["xcconvfilter", "xcshift", "xcconv"]:
+        w, l = NETLIST_DEVICES[name][2]["w"], NETLIST_DEVICES[name][2]["l"]
+        for net, place in capacitor(sheet, name, RIGHT - w - 1.0, y, 0).items():
             plates.setdefault(net, []).append(place)
-        x += NETLIST_DEVICES[name][2]["w"] + 8.0
+        y += l + 4.0
 
     missing = sorted(set(NETLIST_DEVICES) - set(PLACED))
     if missing:
@@ -299,7 +309,7 @@ def main():
         sheet.label("Metal3", net, places[net], max(heights))
 
     for letters, legend in groups:
-        centroids(sheet, stack, letters, legend)
+        centroids(stack, letters, legend)
 
     # one thick-oxide region over the whole cell
     outline = sheet.top.dbbox()

@@ -9,7 +9,7 @@ xmfeed3 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
 xm2 shift_ref shift_ref vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
-xm3 shift_fb shift_fb vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
+xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -32,8 +32,8 @@ xmshunt vss shift_shunt vfb vrb sg13_hv_pmos w=192u l=0.5u ng=16 as=28.56p ad=26
 
 * LCMFB CORE
 * 240 squares, weak inversion, 12 times the output devices
-xm6 up common vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=21.6p ad=20.4p ps=151.6u pd=136.8u
-xm7 down common vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=21.6p ad=20.4p ps=151.6u pd=136.8u
+xm6 up common vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
+xm7 down common vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
 * short and wide triode devices, about 1.5 times the design R at Vds near 0
 xmr1 up rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -41,7 +41,7 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
 * 72 kohm added in full mode, bound three times the full design R
-xr1full up full_up vss rhigh w=0.5u l=10u
+xr1full up full_up vss rhigh w=0.5u l=5u
 xr2full down full_down vss rhigh w=0.5u l=10u
 * 5u/0.5u switches, about 7 kohm on at 1.5 V, ss, -40 C by hand estimate, a tenth of the 72 kohm
 xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -58,7 +58,7 @@ xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88
 * OUTPUT CURRENT LIMITERS
 * 21 limit units each, in series with the output devices' sources
 xmlimup limit_up limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
-xmlimdown limit_down limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
+xmlimdown limit_down limit vss vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
 xmlimdiode limit limit vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * eco reference, one pb_ea unit
 xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -94,7 +94,7 @@ xrreffull ref_mid ref_full vss rhigh w=0.5u l=15u
 * same switch size as the LCMFB switches
 xswref ref_full mode_full ref_low vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * half of M6 at half its current
-xmref2 ref_low ref_low vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
+xmref2 ref_low ref_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.6p ad=5.1p ps=35.88u pd=20.68u
 
 * Replica branch. The common-gate device holds the replica triode at the Rref drop,
 * and its gate node drives the LCMFB triode gates. It clamps at vin.
@@ -105,6 +105,6 @@ xmcg rgate ref_top rep_top vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps
 * copy of the LCMFB triode device, same size
 xmrrep rep_top rgate rep_low vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * copy of xmref2, half of M6
-xmrep rep_low rep_low vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
+xmrep rep_low rep_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.6p ad=5.1p ps=35.88u pd=20.68u
 
 .ends tumra_ea

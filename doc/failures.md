@@ -100,3 +100,22 @@ at a 0.8 um track pitch but not at 0.6 um. Its LU.b flags an N+ area only when n
 within 20 um of a tie, and the shorter cell brought a part of every area within reach. Our own
 measurement takes the farthest point of every area (23.1 um here) and still fails, so the fault is
 judged by `make rules`.
+
+## Metal2 area under the column vias on the tap strips
+
+The first tumra_ea layout failed M2.d eight times. The vss and vrb columns reach their tap strips
+through a Via1 and a Via2 on one spot, and the two Metal2 landings there (0.4 by 0.3 um each) gave
+0.12 um2 against the 0.144 um2 minimum. The stack now has a 0.4 um Metal2 square.
+
+## Capacitor plates shorted on Metal4
+
+The first tumra_ea layout put the three cmim in a row with their Metal4 leads at the same two
+heights, so the lead of the rightmost capacitor ran through the leads of the others on its way to
+the columns, and LVS found shift_fb and conv joined to vss. Each capacitor now takes its own lane
+2 um above the last.
+
+## Port labels off the metal where a port has one track
+
+nb_ea and pb_ea each drive the gates of one row only, so they had no column, and their labels sat
+on empty Metal3 where a column would have been. LVS then found both nets unmatched. A port with one
+track now gets a 1 um column stub from that track to carry its label.
