@@ -17,7 +17,6 @@ PCELLS = {"sg13_hv_nmos": N, "sg13_hv_pmos": P, "rhigh": "rhigh", "rppd": "rppd"
 LEFT = -3.0     # tap strips start here, under the supply spines
 RIGHT = 110.0
 SPINE = (-2.9, -2.0)
-FOLD = 14.0     # longest rhigh segment that is drawn straight
 
 
 # NETLIST
@@ -114,19 +113,21 @@ def pattern(letters, legend, tap):
 
 
 # PASSIVES
-def bend_length(w, ps=0.18):
-    """Length that the kit's rhigh model adds for each bend, 2 weff / kappa + ps."""
-    return 2 / 1.85 * (w - 0.04) + ps
-
-
-def resistor(name, rotation=0):
+def resistor(name, rotation=0, segments=1):
+    """An rhigh or rppd as the netlist gives it, or an unbent rhigh folded into segments."""
     nodes, model, size = take(name)
     w, l, b = size["w"], size["l"], size["b"]
-    # A long straight rhigh is folded, with its segments shortened so that the model's total length stays.
-    if model == "rhigh" and b == 0 and l > FOLD:
-        segments = math.ceil(l / FOLD)
+    if segments > 1:
+        if model != "rhigh" or b:
+            raise ValueError(f"{name} is folded in the netlist already")
+        # The kit's model counts a bend as 2 weff / 1.85 + ps and LVS as 2 w + ps, so the segments are cut
+        # to keep the model's length, and the bends are kept few enough that LVS stays within 0.5 %.
         b = segments - 1
-        l = round((l - b * bend_length(w)) / segments, 2)
+        model_bend = 2 / 1.85 * (w - 0.04) + 0.18
+        l = round((l - b * model_bend) / segments, 2)
+        drawn = segments * l + b * (2 * w + 0.18)
+        if abs(drawn / size["l"] - 1) > 0.005:
+            raise ValueError(f"{name} in {segments} segments is {drawn:.2f} um long to LVS, not {size['l']} um")
     params = {"w": f"{w}u", "l": f"{l}u", "b": b}
     if rotation == 0 and b % 2:
         pads = f"{nodes[0]}:down {nodes[1]}:down"
@@ -247,10 +248,10 @@ def main():
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
 
     # RESISTORS
-    row([resistor("xrconv", 90), resistor("xr1"), resistor("xr2"), resistor("xrref")], "vss", gap=0.6)
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row([resistor("xrconvfilter", 90), resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss",
-        gap=0.6)
+    row([resistor("xrconv", 90), resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss", gap=0.6)
+    for name, segments in [("xr1", 4), ("xr2", 4), ("xrref", 3), ("xrconvfilter", 1)]:
+        ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
+        row([resistor(name, 90, segments)], "vss")
     ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
     sheet.box("Metal1", SPINE[0], ends["vss"][0], SPINE[1], ends["vss"][-1])
     sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][0])

@@ -119,3 +119,12 @@ the columns, and LVS found shift_fb and conv joined to vss. Each capacitor now t
 nb_ea and pb_ea each drive the gates of one row only, so they had no column, and their labels sat
 on empty Metal3 where a column would have been. LVS then found both nets unmatched. A port with one
 track now gets a 1 um column stub from that track to carry its label.
+
+## Folded rhigh lengths against LVS
+
+The netlist gives xr1, xr2, xrref and xrreffull unbent. Folding them into 14 um segments, cut so
+that the kit's model keeps the schematic's length, failed LVS (xr1 352 um against 340 um). The
+model counts a bend as 2 weff/1.85 + ps (0.68 um at w = 0.5 um), while the extracted length counts
+2 w + ps (1.18 um). The long resistors now lie on their side in three or four segments each, which
+keeps the LVS length within 0.5 % and the simulated value exact. A b in the netlist for these
+devices would let them fold further with both counts in step, as xrconv and xrconvfilter do.
