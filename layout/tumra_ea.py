@@ -10,9 +10,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tumra_ea.gds"
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "tumra_ea.spice")
 CELL = "tumra_ea"
 
-N = "nmosHV"
-P = "pmosHV"
-PCELLS = {"sg13_hv_nmos": N, "sg13_hv_pmos": P, "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
 
 LEFT = -3.0     # tap strips start here, under the supply spines
 RIGHT = 110.0
@@ -136,17 +134,17 @@ def resistor(name, rotation=0, segments=1):
     return (name, PCELLS[model], params, rotation, pads)
 
 
-def capacitor(sheet, name, x, y, lane):
-    """A cmim with its plates brought out to the left on Metal4: returns {net: (x, y)} of the Metal4 ends.
-    Each capacitor takes its own lane, so that the Metal4 lines of the ones further right pass clear."""
+def capacitor(sheet, name, x, y):
+    """A cmim with its plates brought out to the left on Metal4: returns {net: (x, y)} of the Metal4 ends."""
     nodes, model, size = take(name)
     top, bottom = nodes
     w, l = size["w"], size["l"]
     sheet.cell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
-    # bottom plate on Metal5 by a tab at its lower left, top plate on TopMetal1 by a tab higher up
-    low, high = y + 1.5 + 2.0 * lane, y + 9.0 + 2.0 * lane
+
+    # bottom plate by a Metal5 tab at its lower left, top plate by a TopMetal1 tab higher up
+    low, high = y + 1.5, y + 9.0
     if high > y + l - 1.5:
-        raise ValueError(f"{name} is too short for its lane")
+        raise ValueError(f"{name} is too short for its two tabs")
     sheet.box("Metal5", x - 3.0, low - 0.4, x, low + 0.4)
     sheet.cell("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5"}, x - 2.5, low)
     sheet.box("TopMetal1", x - 5.0, high - 0.9, x + 2.0, high + 0.9)
@@ -213,14 +211,14 @@ def main():
     groups = []
     ends = {"vss": [], "vrb": [], "vfb": []}
 
-    def row(entries, tap, gap=0.2, x=0.0):
+    def row(entries, tap, gap=0.2):
         for entry in entries:
             if len(entry) == 7 and not entry[0].startswith("dummy_"):
                 bulk = NETLIST_DEVICES[entry[0].rsplit("_", 1)[0]][0][3]
                 if bulk != tap:
                     raise ValueError(f"{entry[0]} has its bulk at {bulk} but sits in a row tied to {tap}")
         below, above = row_nets(entries, tap)
-        stack.row(entries, below, above, x=x, gap=gap)
+        stack.row(entries, below, above, gap=gap)
 
     def group(spec, tap):
         groups.append(spec)
@@ -270,12 +268,12 @@ def main():
     ends["vrb"] += well("vrb", [group(INPUTS, "vrb") + mos("xmshuntref") + mos("xmshunt")], 4.0)[1]
 
     # CAPACITORS
-    # stacked at the right, over the empty ends of the PMOS rows
+    # stacked at the right, over the empty ends of the PMOS rows, each with its Metal4 leads at its own height
     plates = {}
     y = vin_bottom + 1.0
     for name in ["xcconvfilter", "xcshift", "xcconv"]:
         w, l = NETLIST_DEVICES[name][2]["w"], NETLIST_DEVICES[name][2]["l"]
-        for net, place in capacitor(sheet, name, RIGHT - w - 1.0, y, 0).items():
+        for net, place in capacitor(sheet, name, RIGHT - w - 1.0, y).items():
             plates.setdefault(net, []).append(place)
         y += l + 4.0
 
