@@ -154,19 +154,26 @@ def capacitor(sheet, name, x, y):
 
 # ROWS
 def row_nets(entries, tap):
+    """Tracks below and above a row in order of use, with an empty track either side of a slewing node."""
     below, above = [], []
     for entry in entries:
         if len(entry) == 7:
             pins, gate = [(net, "down") for net in entry[5].split()], entry[6]
         else:
             pins, gate = [tuple(item.split(":")) for item in entry[4].split()], None
+        if gate:
+            pins.append((gate, "up"))
         for net, side in pins:
             target = below if side == "down" else above
-            if net != tap and net not in target:
+            if net == tap or net in target:
+                continue
+            if net in SLEWING:
+                if target and target[-1] is not None:
+                    target.append(None)
+                target += [net, None]
+            else:
                 target.append(net)
-        if gate and gate != tap and gate not in above:
-            above.append(gate)
-    return below, above
+    return [nets[:-1] if nets and nets[-1] is None else nets for nets in (below, above)]
 
 
 def centroids(stack, letters, legend):
@@ -184,6 +191,7 @@ def centroids(stack, letters, legend):
 
 
 # PLACEMENT
+SLEWING = {"up", "down", "common", "shift_fb", "gate"}
 CORE = ("-ABBAABBAABBA-", {"A": "xm6", "B": "xm7"})
 OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
 TRIODE = ("-ABCCBA-", {"A": "xmr1", "B": "xmr2", "C": "xmrrep"})
@@ -196,9 +204,10 @@ MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
 INPUTS = ("-ABCCBA-", {"A": "xm1", "B": "xm2", "C": "xm4"})
 SHIFTER = ("-AA-", {"A": "xm3"})
 
-# one Metal3 column for each net that leaves its channel
-COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "gate", "mode_eco",
-           "shift_ref", "shift_fb", "shift_shunt", "up", "down", "common", "rgate", "mirror",
+# One Metal3 column for each net that leaves its channel. The nodes on the slewing path keep an empty
+# column and track on either side, because coupling between neighbours was most of their extracted load.
+COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
+           "down", None, "common", None, "gate", None, "mirror", "rgate", "shift_ref", "shift_shunt",
            "limit_up", "limit_down", "limit", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
            "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
            "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
@@ -235,43 +244,63 @@ def main():
         sheet.box("NWell", LEFT - 1.0, bottom, RIGHT + 1.0, stack.y + 1.0)
         return bottom, ties
 
-    # NMOS ROWS
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row(group(LIMITERS, "vss"), "vss", gap=0.0)
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
-        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswconv") + mos("xswref")
-        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
-        + mos("xmconvinp") + group(REPLICA_PAIR, "vss"), "vss")
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-
-    # RESISTORS
-    row([resistor("xrconv", 90), resistor("xr1full"), resistor("xr2full"), resistor("xrreffull")], "vss", gap=0.6)
-    for name, segments in [("xr1", 4), ("xr2", 4), ("xrref", 3), ("xrconvfilter", 1)]:
+    def ptap():
         ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-        row([resistor(name, 90, segments)], "vss")
-    ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
-    sheet.box("Metal1", SPINE[0], ends["vss"][0], SPINE[1], ends["vss"][-1])
-    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][0])
 
-    # PMOS ROWS
-    # The well at vin clears the last ptap strip by 2 um. M3 has its own well at vfb, and the input devices,
-    # the other level shifter and the shunt theirs at vrb, each 3 um clear of the last.
-    vin_bottom, ties = well("vin", [
+    # FILTER RESISTOR
+    ptap()
+    row([resistor("xrconvfilter", 90)], "vss")
+    ptap()
+
+    # PMOS ROW AT VIN
+    # The well clears the ptap strips on either side by 2 um.
+    _, ties = well("vin", [
         mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
         + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
         + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + group(MIRROR, "vin")],
         2.0)
     sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
     sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
+    stack.y += 3.0
+
+    # NMOS ROWS
+    # The core row sits between the output mirror and the input devices, with the LCMFB resistors beside it,
+    # so that up, down and common stay short.
+    ptap()
+    row(group(LIMITERS, "vss"), "vss", gap=0.0)
+    ptap()
+    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
+        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswconv") + mos("xswref")
+        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
+        + mos("xmconvinp") + group(REPLICA_PAIR, "vss"), "vss")
+    ptap()
+    row([resistor("xr1", 90, 4), resistor("xr1full"), resistor("xr2full")], "vss", gap=0.6)
+    ptap()
+    row([resistor("xr2", 90, 4)], "vss")
+    ptap()
+    sheet.box("Metal1", SPINE[0], ends["vss"][2], SPINE[1], ends["vss"][-1])
+    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][2])
+
+    # PMOS ROWS AT VRB AND VFB
+    # The input devices, M2 and the shunt have their well at vrb, and M3 its own at vfb, each 3 um clear of
+    # the last.
+    vrb_bottom, ties = well("vrb", [group(INPUTS, "vrb") + mos("xmshuntref") + mos("xmshunt")], 3.0)
+    ends["vrb"] += ties
     ends["vfb"] += well("vfb", [group(SHIFTER, "vfb")], 4.0)[1]
-    ends["vrb"] += well("vrb", [group(INPUTS, "vrb") + mos("xmshuntref") + mos("xmshunt")], 4.0)[1]
+    stack.y += 3.0
+
+    # REFERENCE RESISTORS
+    ptap()
+    row([resistor("xrref", 90, 3), resistor("xrreffull")], "vss", gap=0.6)
+    ptap()
+    row([resistor("xrconv", 90)], "vss")
+    ptap()
 
     # CAPACITORS
-    # stacked at the right, over the empty ends of the PMOS rows, each with its Metal4 leads at its own height
+    # stacked at the right, over the empty ends of the upper rows, each with its Metal4 leads at its own height
     plates = {}
-    y = vin_bottom + 1.0
-    for name in ["xcconvfilter", "xcshift", "xcconv"]:
+    y = vrb_bottom + 1.0
+    for name in ["xcshift", "xcconvfilter", "xcconv"]:
         w, l = NETLIST_DEVICES[name][2]["w"], NETLIST_DEVICES[name][2]["l"]
         for net, place in capacitor(sheet, name, RIGHT - w - 1.0, y).items():
             plates.setdefault(net, []).append(place)
@@ -283,7 +312,7 @@ def main():
 
     # WIRING
     stack.draw()
-    places = {net: 0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS)}
+    places = {net: 0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS) if net}
     for net in ends:
         for y in ends[net]:
             sheet.stack(places[net], y)
