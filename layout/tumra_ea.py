@@ -127,10 +127,13 @@ def resistor(name, rotation=0, segments=1):
         if abs(drawn / size["l"] - 1) > 0.005:
             raise ValueError(f"{name} in {segments} segments is {drawn:.2f} um long to LVS, not {size['l']} um")
     params = {"w": f"{w}u", "l": f"{l}u", "b": b}
+
+    # the ends are interchangeable, and one at vss goes down to its tap strip
+    first, second = sorted(nodes[:2], key=lambda net: net != "vss")
     if rotation == 0 and b % 2:
-        pads = f"{nodes[0]}:down {nodes[1]}:down"
+        pads = f"{first}:down {second}:down"
     else:
-        pads = f"{nodes[0]}:down {nodes[1]}:up"
+        pads = f"{first}:down {second}:up"
     return (name, PCELLS[model], params, rotation, pads)
 
 
@@ -208,7 +211,7 @@ SHIFTER = ("-AA-", {"A": "xm3"})
 # column and track on either side, because coupling between neighbours was most of their extracted load.
 COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
            "down", None, "common", None, "gate", None, "mirror", "rgate", "shift_ref", "shift_shunt",
-           "limit_up", "limit_down", "limit", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
+           "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
            "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
            "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
@@ -247,7 +250,9 @@ def main():
     def ptap():
         ends["vss"].append(stack.tap("ptap1", "vss", LEFT, RIGHT, 0.78))
 
-    # FILTER RESISTOR
+    # FILTER AND TAIL RESISTORS
+    ptap()
+    row([resistor("xrtail", 90)], "vss")
     ptap()
     row([resistor("xrconvfilter", 90)], "vss")
     ptap()
@@ -270,16 +275,16 @@ def main():
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
     row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
-        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswconv") + mos("xswref")
-        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + mos("xmconvtail") + mos("xmconvinm")
-        + mos("xmconvinp") + group(REPLICA_PAIR, "vss"), "vss")
+        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswconv") + mos("xswref")
+        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + group(REPLICA_PAIR, "vss"), "vss")
     ptap()
-    row([resistor("xr1", 90, 4), resistor("xr1full"), resistor("xr2full")], "vss", gap=0.6)
+    row([resistor("xr1", 90, 4), resistor("xr1full", 90)] + mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp"),
+        "vss", gap=0.6)
     ptap()
-    row([resistor("xr2", 90, 4)], "vss")
+    row([resistor("xr2", 90, 4), resistor("xr2full", 90)], "vss", gap=0.6)
     ptap()
-    sheet.box("Metal1", SPINE[0], ends["vss"][2], SPINE[1], ends["vss"][-1])
-    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][2])
+    sheet.box("Metal1", SPINE[0], ends["vss"][3], SPINE[1], ends["vss"][-1])
+    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][3])
 
     # PMOS ROWS AT VRB AND VFB
     # The input devices, M2 and the shunt have their well at vrb, and M3 its own at vfb, each 3 um clear of
@@ -291,7 +296,7 @@ def main():
 
     # REFERENCE RESISTORS
     ptap()
-    row([resistor("xrref", 90, 3), resistor("xrreffull")], "vss", gap=0.6)
+    row([resistor("xrref", 90, 3), resistor("xrreffull", 90)], "vss", gap=0.6)
     ptap()
     row([resistor("xrconv", 90)], "vss")
     ptap()

@@ -8,6 +8,8 @@ xmfeed3 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
+* M3's well is at its source, so that shift_fb follows vfb without body effect. A well at
+* vrb made M4's gate settle for 40 ns after an error step.
 xm2 shift_ref shift_ref vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 * one nb_ea unit each, IB
@@ -18,8 +20,8 @@ xcshift vfb shift_fb cap_cmim w=20u l=20u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
-* The devices with their source at vfb have their well at vrb. With the well at vfb, a
-* collapsed vout let M1 conduct in reverse from up into vfb, and the loop latched at 0 V.
+* M1 and the shunt keep their well at vrb. With the well at vfb, a collapsed vout let M1
+* conduct in reverse from up into vfb, and the loop latched at 0 V.
 xm1 up shift_ref vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
@@ -31,7 +33,7 @@ xmsinkshunt shift_shunt nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.
 xmshunt vss shift_shunt vfb vrb sg13_hv_pmos w=192u l=0.5u ng=16 as=28.56p ad=26.4p ps=223.6u pd=208.4u
 
 * LCMFB CORE
-* 240 squares, weak inversion, 12 times the output devices
+* 120 squares, weak inversion, six times the output devices
 xm6 up common vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
 xm7 down common vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=11.4p ad=10.2p ps=76.8u pd=68.4u
 * short and wide triode devices, about 1.5 times the design R at Vds near 0
@@ -40,28 +42,33 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 * 1 Mohm, three times the eco design R, bounds R when the triode gate runs out
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
-* 72 kohm added in full mode, bound three times the full design R
-xr1full up full_up vss rhigh w=0.5u l=5u
-xr2full down full_down vss rhigh w=0.5u l=10u
-* 5u/0.5u switches, about 7 kohm on at 1.5 V, ss, -40 C by hand estimate, a tenth of the 72 kohm
-xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Full mode: 19 kohm on the up side, 38 kohm on the down side. The smaller up side
+* offsets M1's forward body bias, which makes the pull-up the stronger half.
+xr1full up full_up vss rhigh w=0.5u l=7u
+xr2full down full_down vss rhigh w=0.5u l=14u
+* 20u/0.5u switches, about a tenth of the full-mode resistors
+xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * OUTPUT STAGE
 * 20 squares for 42 uA at slow_cold with the down node below vrb
 xm5 mirror up limit_up vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm8 gate down limit_down vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 42 uA at VSG under 1 V, ss, -40 C
+* 42 uA at VSG under 1 V, ss, -40 C, L 0.7 um for speed at the mirror node
 xm9 mirror mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88u pd=20.68u
 xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88u pd=20.68u
 
 * OUTPUT CURRENT LIMITERS
-* 21 limit units each, in series with the output devices' sources
-xmlimup limit_up limit vss vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
-xmlimdown limit_down limit vss vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
-xmlimdiode limit limit vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* eco reference, one pb_ea unit
-xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 21 and 22 limit units in series with the output devices' sources, all referred to out_tail
+xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
+xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
+xmlimdiode limit limit out_tail vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Eco mode: a shared 156 kohm source resistor softens the transfer, shorted in full mode.
+* Without it the eco loop limit-cycled at 2.5 MHz at 0.3 mA.
+xrtail out_tail vss vss rhigh w=0.5u l=57.5u
+xswtail out_tail mode_full vss vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.8p ad=6.8p ps=51.12u pd=40.68u
+* eco reference, two pb_ea units, about 4 uA of cap before the source resistor
+xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=16u l=2u ng=2 as=3.68p ad=2.72p ps=20.68u pd=16.68u
 xswlimeco limit mode_full lim_eco vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LIMIT REFERENCE
@@ -94,7 +101,7 @@ xrreffull ref_mid ref_full vss rhigh w=0.5u l=15u
 * same switch size as the LCMFB switches
 xswref ref_full mode_full ref_low vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * half of M6 at half its current
-xmref2 ref_low ref_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.6p ad=5.1p ps=35.88u pd=20.68u
+xmref2 ref_low ref_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.8p ad=3.4p ps=42.72u pd=20.68u
 
 * Replica branch. The common-gate device holds the replica triode at the Rref drop,
 * and its gate node drives the LCMFB triode gates. It clamps at vin.
@@ -105,6 +112,6 @@ xmcg rgate ref_top rep_top vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps
 * copy of the LCMFB triode device, same size
 xmrrep rep_top rgate rep_low vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * copy of xmref2, half of M6
-xmrep rep_low rep_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.6p ad=5.1p ps=35.88u pd=20.68u
+xmrep rep_low rep_low vss vss sg13_hv_nmos w=30u l=0.5u ng=3 as=6.8p ad=3.4p ps=42.72u pd=20.68u
 
 .ends tumra_ea

@@ -128,3 +128,14 @@ model counts a bend as 2 weff/1.85 + ps (0.68 um at w = 0.5 um), while the extra
 2 w + ps (1.18 um). The long resistors now lie on their side in three or four segments each, which
 keeps the LVS length within 0.5 % and the simulated value exact. A b in the netlist for these
 devices would let them fold further with both counts in step, as xrconv and xrconvfilter do.
+
+## Extracted load on the amplifier's slewing nodes
+
+The first tumra_ea floorplan put the vin well above the resistors and the input wells at the top,
+with every Metal3 column on the 0.6 um pitch. Extracted, the wiring added 113 fF to up, 103 fF to
+down and 100 fF to shift_fb, most of it coupling between neighbouring columns (40 fF from up to
+down, 35 fF from shift_fb to each of its neighbours). The loadstep bench at typical, full mode,
+100 pF gave 254 mV of undershoot against 227 mV on the schematic. The core row now sits between
+the output mirror's well and the input wells, with the LCMFB resistors beside it, and up, down,
+common, shift_fb and gate keep an empty column and track on either side. Their wiring fell to
+47, 55, 59, 45 and 23 fF, and the undershoot to 229 mV.
