@@ -269,14 +269,15 @@ def main():
     stack.y += 3.0
 
     # NMOS ROWS
-    # The core row sits between the output mirror and the input devices, with the LCMFB resistors beside it,
-    # so that up, down and common stay short.
+    # The core row sits next to the LCMFB resistors and the input devices, so that up, down and common stay
+    # short.
     ptap()
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
-    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss")
-        + mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswconv") + mos("xswref")
+    row(mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswconv") + mos("xswref")
         + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + group(REPLICA_PAIR, "vss"), "vss")
+    ptap()
+    row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss"), "vss")
     ptap()
     row([resistor("xr1", 90, 4), resistor("xr1full", 90)] + mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp"),
         "vss", gap=0.6)

@@ -139,3 +139,10 @@ down, 35 fF from shift_fb to each of its neighbours). The loadstep bench at typi
 the output mirror's well and the input wells, with the LCMFB resistors beside it, and up, down,
 common, shift_fb and gate keep an empty column and track on either side. Their wiring fell to
 47, 55, 59, 45 and 23 fF, and the undershoot to 229 mV.
+
+## Tie reach over the tall core row
+
+With every small NMOS in the core row, the spaced tracks above it grew to about 20 um, and our
+LU.b measurement found the top of the row's active areas 23.95 um from the nearest ptap strip
+while the kit's deck passed. The switches, sinks and replica pair now have their own row below
+the core row, and the farthest N+ point is 17.05 um from a tie.
