@@ -148,7 +148,8 @@ class Sheet:
 
 
 class Channel:
-    """Metal2 tracks beside a row, one for each net, nearest the row first, with a tap beyond them."""
+    """Metal2 tracks beside a row, one for each net, nearest the row first, with a tap beyond them.
+    A net of None leaves its track empty."""
 
     def __init__(self, sheet, nets, first, direction, tap):
         self.sheet = sheet

@@ -270,7 +270,8 @@ def main():
 
     # NMOS ROWS
     # The core row sits next to the LCMFB resistors and the input devices, so that up, down and common stay
-    # short.
+    # short. The vss column joins these tap strips to the others.
+    first = len(ends["vss"])
     ptap()
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
@@ -284,12 +285,11 @@ def main():
     ptap()
     row([resistor("xr2", 90, 4), resistor("xr2full", 90)], "vss", gap=0.6)
     ptap()
-    sheet.box("Metal1", SPINE[0], ends["vss"][3], SPINE[1], ends["vss"][-1])
-    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][3])
+    sheet.box("Metal1", SPINE[0], ends["vss"][first], SPINE[1], ends["vss"][-1])
+    sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][first])
 
     # PMOS ROWS AT VRB AND VFB
-    # The input devices, M2 and the shunt have their well at vrb, and M3 its own at vfb, each 3 um clear of
-    # the last.
+    # The input devices, M2 and the shunt have their well at vrb, and M3 its own at vfb 3 um above it.
     vrb_bottom, ties = well("vrb", [group(INPUTS, "vrb") + mos("xmshuntref") + mos("xmshunt")], 3.0)
     ends["vrb"] += ties
     ends["vfb"] += well("vfb", [group(SHIFTER, "vfb")], 4.0)[1]
