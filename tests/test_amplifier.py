@@ -1,0 +1,80 @@
+import pytest
+
+from measure import amplifier, benches, figures, raw
+from test_measure import run_folder, simulate  # noqa: F401
+
+# KNOWN ANSWERS
+# error crosses 100 mV at 0.667 ns into a 150 mV step and at 3.333 ns into a ramp
+
+
+def test_known_currents(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    results = benches.measure("ea_step")
+    assert results["i100_down_ua"] == pytest.approx(10.0, abs=0.05)
+    assert results["i150_down_ua"] == pytest.approx(30.0, abs=0.05)
+    assert results["cap_down_ua"] == pytest.approx(42.0, abs=0.05)
+    assert results["i100_up_ua"] == pytest.approx(8.0, abs=0.05)
+    assert results["i150_up_ua"] == pytest.approx(25.0, abs=0.05)
+    assert results["cap_up_ua"] == pytest.approx(40.0, abs=0.05)
+    assert results["i100_down_pct"] == pytest.approx(100 * 10 / 42, abs=0.2)
+    assert results["i150_up_pct"] == pytest.approx(100 * 25 / 40, abs=0.2)
+
+
+def test_known_lags(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    results = benches.measure("ea_step")
+    assert results["lag_down_ns"] == pytest.approx(3.15 - 0.6667, abs=0.05)
+    assert results["lag_up_ns"] == pytest.approx(1.26 - 0.6667, abs=0.05)
+    assert results["ramp_lag_down_ns"] == pytest.approx(8.3 - 3.3333, abs=0.05)
+    assert results["ramp_lag_up_ns"] == pytest.approx(6.15 - 3.3333, abs=0.05)
+
+
+# WRONG RESPONSES
+
+def _flipped(run_folder, vector, scale):
+    simulate("ea_step_known.sp", run_folder)
+    plot = raw.read_one(str(run_folder / "ea_step.raw"))
+    index = plot.names.index(vector)
+    plot.columns[index] = [scale * value for value in plot.columns[index]]
+    return plot
+
+
+def test_current_of_wrong_sign_fails(run_folder):
+    plot = _flipped(run_folder, "i(vgate)", -1.0)
+    with pytest.raises(figures.FigureError, match="wrong way"):
+        amplifier.ea_step(plot)
+
+
+def test_error_not_held_fails(run_folder):
+    plot = _flipped(run_folder, "v(vfb)", 0.9)
+    with pytest.raises(figures.FigureError, match="not"):
+        amplifier.ea_step(plot)
+
+
+def test_lag_needs_a_response():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    with pytest.raises(figures.FigureError, match="no rise"):
+        amplifier._crossing(time, [0.0, 0.1, 0.2, 0.3], 1.0, 0.0, 3e-9)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_raw_fails(run_folder):
+    with pytest.raises(raw.RawError, match="cannot read"):
+        benches.measure("ea_step")
+
+
+def test_truncated_raw_fails(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    path = run_folder / "ea_step.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(raw.RawError, match="truncated"):
+        benches.measure("ea_step")
+
+
+def test_garbled_raw_fails(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    path = run_folder / "ea_step.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Variables:", b"No. Vars:"))
+    with pytest.raises(raw.RawError):
+        benches.measure("ea_step")
