@@ -212,3 +212,49 @@ With the limiters' sources on the shared tail node and the limit diode at vss, t
 came off the limiters' gate drive, and the full-mode caps fell by 4 to 5 % (39.5 and 40.6 uA at
 typical). In eco mode the release overshoot rose to 379 mV. The limit diode now sits on the same
 tail node, and two pb_ea units feed it in eco mode (release overshoot 144 mV at typical).
+
+## Metal2 area under the column vias on the tap strips
+
+The first tumra_ea layout failed M2.d eight times. The vss and vrb columns reach their tap strips
+through a Via1 and a Via2 on one spot, and the two Metal2 landings there (0.4 by 0.3 um each) gave
+0.12 um2 against the 0.144 um2 minimum. The stack now has a 0.4 um Metal2 square.
+
+## Capacitor plates shorted on Metal4
+
+The first tumra_ea layout put the three cmim in a row with their Metal4 leads at the same two
+heights, so the lead of the rightmost capacitor ran through the leads of the others on its way to
+the columns, and LVS found shift_fb and conv joined to vss. Each capacitor now takes its own lane
+2 um above the last.
+
+## Port labels off the metal where a port has one track
+
+nb_ea and pb_ea each drive the gates of one row only, so they had no column, and their labels sat
+on empty Metal3 where a column would have been. LVS then found both nets unmatched. A port with one
+track now gets a 1 um column stub from that track to carry its label.
+
+## Folded rhigh lengths against LVS
+
+The netlist gives xr1, xr2, xrref and xrreffull unbent. Folding them into 14 um segments, cut so
+that the kit's model keeps the schematic's length, failed LVS (xr1 352 um against 340 um). The
+model counts a bend as 2 weff/1.85 + ps (0.68 um at w = 0.5 um), while the extracted length counts
+2 w + ps (1.18 um). The long resistors now lie on their side in three or four segments each, which
+keeps the LVS length within 0.5 % and the simulated value exact. A b in the netlist for these
+devices would let them fold further with both counts in step, as xrconv and xrconvfilter do.
+
+## Extracted load on the amplifier's slewing nodes
+
+The first tumra_ea floorplan put the vin well above the resistors and the input wells at the top,
+with every Metal3 column on the 0.6 um pitch. Extracted, the wiring added 113 fF to up, 103 fF to
+down and 100 fF to shift_fb, most of it coupling between neighbouring columns (40 fF from up to
+down, 35 fF from shift_fb to each of its neighbours). The loadstep bench at typical, full mode,
+100 pF gave 254 mV of undershoot against 227 mV on the schematic. The core row now sits between
+the output mirror's well and the input wells, with the LCMFB resistors beside it, and up, down,
+common, shift_fb and gate keep an empty column and track on either side. Their wiring fell to
+47, 55, 59, 45 and 23 fF, and the undershoot to 229 mV.
+
+## Tie reach over the tall core row
+
+With every small NMOS in the core row, the spaced tracks above it grew to about 20 um, and our
+LU.b measurement found the top of the row's active areas 23.95 um from the nearest ptap strip
+while the kit's deck passed. The switches, sinks and replica pair now have their own row below
+the core row, and the farthest N+ point is 17.05 um from a tie.
