@@ -19,6 +19,9 @@ xdut vin 0 vref eco vout tumra
 .nodeset v(vout)=1.2 v(xdut.vrb)=1.2
 
 .control
+* Eco at slow_cold idles at a few nA, where Newton's method often fails. The default 10 us
+* transient fallback then leaves a half-started loop at some sweep points, so it runs 100 us.
+optran 1 1 1 100n 100u 0
 save v(vout)
 let load_step = load_max / 30
 dc vload 0 $&load_max $&load_step
