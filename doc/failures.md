@@ -159,11 +159,16 @@ step at typical fell from 115 to 97 mV.
 
 ## Eco operating point stuck low at slow_cold
 
-Not fixed. In the 30-sample DC load sweep at slow_cold, eco mode, one sample starts from an
+In the 30-sample DC load sweep at slow_cold, eco mode, one sample starts from an
 operating point with vout near 0.36 V and vrb near 0.79 V, where every current in the amplifier
 is a few nA (sample 5 with M3's well at vfb, sample 21 with it at vrb). The start-up and
 function transients at slow_cold, eco, do regulate, so this is a DC solution of a very slow
-state rather than a seen latch, but dc_error_high and dc_error_low cannot be measured there.
+state rather than a seen latch, but dc_error_high and dc_error_low could not be measured there.
+Newton's method fails at that corner, and ngspice's transient fallback ran only its default
+10 us, which left a half-started loop (vout 0.47 V, vrb 0.85 V at the start, and 0.04 to 0.09 V
+at isolated sweep points of another sample). A transient continued from that state regulated at
+1.205 V. The dcerror deck now gives the fallback 100 us (optran), and the same sample sweeps
+between 1.199 and 1.205 V.
 
 ## Pull-up stronger than pull-down
 
@@ -187,7 +192,7 @@ resistor does not work, since rhigh moves the same way and has a TC of -2300 ppm
 
 ## Falling line step above 100 mV
 
-Not fixed. The falling edge gives 115 mV at typical and 119 mV at slow_hot. Read from a scratch
+The falling edge gives 115 mV at typical and 119 mV at slow_hot. Read from a scratch
 deck at typical, the amplifier holds 35 to 70 mV of error during the edge, at which M4 draws 2
 to 3 uA more from vrb, and vrb sags 55 to 58 mV on its reservoir, so half the deviation is the
 reference's sag. At slow_cold (186 mV at 10 pF, 284 mV at 100 pF) the bias block's start-up leg
@@ -196,7 +201,9 @@ tenfold for 100 ns, and vout swings by 200 to 300 mV. The same misfire is seen w
 cut's amplifier. Tried on scratch decks without success: a full-mode shunt sink from a resistor
 instead of nb_ea (130 mV at typical), a cmim on M1's gate to match the one on M4's gate (no
 change), and twice the LCMFB resistance at half the idle ratio (101 mV at typical, but a knee
-near 100 mV, too sharp).
+near 100 mV, too sharp). The cause was the bias block, not the amplifier. Once its start-up
+leg stayed quiet through the edge (see "Bias start-up leg firing on a falling line step"), the
+same amplifier gave 62 mV at typical and 60 mV at slow_cold.
 
 ## Eco limit cycle at 0.3 mA after the limiters replaced the source resistor
 
