@@ -239,7 +239,9 @@ and the table gives what the built circuit does about each.
      - serious
      - Full-mode LCMFB resistance raised (rhigh of 19 and 38 kohm beside the triode
        devices), spending the higher Go of the 25 uA shunt on small-error gain. Bleed-only
-       load was rerun for the earlier limit cycle.
+       load was rerun for the earlier limit cycle. The falling step still gave 115 mV at
+       typical and up to 284 mV at slow_cold until the bias block's start-up leg was kept
+       quiet through the edge (departure D2 below).
      - line_step at every corner, 10 and 100 pF; phase_margin over the load sweep;
        step_ripple.
    * - R3
@@ -269,7 +271,9 @@ and the table gives what the built circuit does about each.
        cannot carry 40 uA at slow_cold.
      - serious
      - The cap is vrb across 600 kohm of rppd in a small loop that senses vrb with a gate
-       only, mirrored into a series limiter on M8 and on M5. M8 and M5 are 10u/0.5u.
+       only, mirrored into a series limiter on M8 and on M5. M8 and M5 are 10u/0.5u. The
+       window itself is not held: rppd alone spreads about 10 % each way over the corners,
+       so the cap spans about 36 to 48 uA (pending).
      - ea_cap_down and ea_cap_up at every corner.
    * - R7
      - A knee set at 100 mV at 27 C falls to 78 mV when cold, where the loop collapses at
@@ -291,3 +295,97 @@ and the table gives what the built circuit does about each.
      - serious
      - The shunt has its own level-shifting diode off vrb and its own sink.
      - ea_lag_up; step_rise.
+
+Departures from Revision 2
+--------------------------
+
+The built circuit departs from the revised plan in eight places. They went to one reviewer who
+had no part in them, with the requirements, the plan, both review tables and the built files.
+The reviewer worked cases by hand and ran benches one corner at a time on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30
+
+   * - #
+     - Departure
+     - Reason
+   * - D1
+     - The reservoir is about 68 pF in full mode (64 pF of switched cmim, 4.4 pF of
+       permanent hv NMOS gate) where the plan expected about 30 pF, and the buffer's tail
+       is 6 IB in full mode (3 uA more).
+     - vrb sagged 47 to 74 mV with 30 pF. Most of the sag builds during the 1 us edge, when
+       the amplifier draws more than the tail.
+   * - D2
+     - tumra_bias changed: the kick pull-up's gate at vss, an NMOS gate capacitor on the kick
+       node and a PMOS gate capacitor from pcore to vin.
+     - The start-up leg fired on the falling line step at slow_cold.
+   * - D3
+     - M3's well sits at its own source (vfb). M1's and the shunt's stay at vrb.
+     - A well at vrb left shift_fb creeping for 40 ns after an error step. With the well back
+       at vrb the slow_hot lag was 6.9 ns.
+   * - D4
+     - Full-mode LCMFB rhigh of 19 kohm on the up side and 38 kohm on the down side.
+     - M1's forward body bias when vfb rises made the pull-up knee about 40 mV lower.
+   * - D5
+     - The limiter reference senses vrb through a 1 us filter. In eco the rppd loop is off,
+       two pb_ea units feed the limit diode and a shared 156 kohm source resistor softens the
+       transfer.
+     - The cap followed vrb's sag, and eco limit-cycled at 0.3 mA without the resistor.
+   * - D6
+     - The cap spans about 36 to 48 uA against 40 to 45 uA.
+     - rppd's own corner spread.
+   * - D7
+     - dcerror gives ngspice's transient operating-point fallback 100 us.
+     - The default 10 us left half-started sweep points at slow_cold, eco.
+   * - D8
+     - The amplifier's own configuration runs ea_alone, with the undrawn buffer replaced by
+       its reservoir fed through 10 kohm.
+     - A bench with an undrawn cell cannot judge the drawn amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The cap rests on one 2u/1u limit diode. With the kit's hv NMOS mismatch, sigma of VT
+       is about 5 mV there, so the cap moves about 5 % per sigma, about 15 % at 3 sigma.
+       With the corner spread it can span about 31 to 55 uA, and 55 uA is where the plan's
+       stand-in limit-cycled. No row runs the cap or the load step with mismatch. A copy
+       with the limiters cut to 18 and 19 units gave 320 mV of undershoot at slow_hot
+       (296 mV nominal), and with 24 and 25 units 145 mV at fast_cold with no ripple.
+     - minor
+     - None in this revision. The next step is a diode made of several limiter units, and a
+       fixed-seed mismatch run on the load step at slow_hot and fast_cold.
+     - undershoot, step_ripple (nominal only).
+   * - 22
+     - The pcore capacitor slows the bias start-up. At 1.5 V, ss, -40 C it settles in 18.8 us
+       against 20 us, and mismatch is not run on that bench.
+     - minor
+     - Kept as a recorded crossing. A smaller capacitor, or one switched in after the core
+       settles, would restore margin.
+     - bias_startup at every corner; ``make crossings`` (bias_startup at ss_cold_1v5).
+   * - 23
+     - The amplifier's notes and the open list quoted figures from before the bias change and
+       before the amplifier was drawn (slow_hot lags of 3.5 ns where the extracted amplifier
+       gives 5.0 and 4.3 ns).
+     - minor
+     - Notes and open list rewritten from the CI run.
+     - signoff/pending, printed by CI.
+
+Checked and found sound in that review: a 0.5 ohm short of vout for 10 us at slow_cold in both
+modes (the limiter reference keeps working with vrb at 0.82 to 0.86 V, and vout recovers within
+10 to 20 us), a 60 mA overload in full mode, start-up into 30 mA (full) and 3 mA (eco) at
+slow_cold, the dcerror sweep at slow_cold with 30 samples in both modes, ea_alone against
+ea_step at slow_hot (within 0.6 %), the line step at slow_cold (56 mV), the eco start-up with
+the reservoir, the floating plate in eco, the limiter filter's time constant and the
+asymmetric LCMFB resistors, which carry no current at balance. Noted there and not covered by
+a row: after the short is released vout peaks at 1.44 V (full) and 1.58 V (eco, above 1.32 V
+for 2.5 us), because the gate sits at vss during the short. Not reviewed: noise and PSRR,
+mismatch on bias_startup, the extracted load step at corners other than slow_cold, and layout.
+
