@@ -27,9 +27,12 @@ eco│ bias    │nb │ refbuf    │vrb │ ea  (CTA,     │gate│ pass    �
 
 Every device is sg13_hv (any node may see the full rail) or one of the kit's rhigh, rppd and
 cmim. All blocks are hand-written SPICE. tumra_ea and tumra_bias are drawn from the kit's
-PCells by short KLayout scripts (`layout/`), and every bench simulates their extracted
-netlists (capacitance only). tumra_refbuf, tumra_pass and tumra_bleed are simulated as
-schematics with junction areas, and the nets between blocks carry estimated wire loads.
+PCells by short KLayout scripts (`layout/`). Every row of the regulator simulates tumra_bias's
+extracted netlist (capacitance only). tumra_ea's extracted netlist is judged in its own
+configuration (`signoff/tumra_ea.toml`), while the regulator's rows still simulate its
+schematic, because the extracted amplifier stalls the slow_cold function bench (open, see
+`signoff/pending`). tumra_refbuf, tumra_pass and tumra_bleed are simulated as schematics with
+junction areas, and the nets between blocks carry estimated wire loads.
 
 ## Results
 
