@@ -375,7 +375,7 @@ The reviewer worked cases by hand and ran benches one corner at a time on a copy
        before the amplifier was drawn (slow_hot lags of 3.5 ns where the extracted amplifier
        gives 5.0 and 4.3 ns).
      - minor
-     - Notes and open list rewritten from the CI run.
+     - Notes, README and open list rewritten from the CI run of commit 43cb971.
      - signoff/pending, printed by CI.
 
 Checked and found sound in that review: a 0.5 ohm short of vout for 10 us at slow_cold in both

@@ -36,40 +36,56 @@ junction areas, and the nets between blocks carry estimated wire loads.
 
 ## Results
 
-Figures from `signoff run signoff/tumra.toml` (the run that `make check` makes) on
-2026-12-24, every block simulated as a schematic with estimated wire loads. No figure comes
-from an extracted layout or from the model yet. The verdict is SIGNOFF OPEN: every row that
-is not met stands in `signoff/pending` with its reason. Worst is over the five locked corners
-(typical; slow_cold and slow_hot at ss, 1.6 V, wcs passives; fast_cold and fast_hot at ff,
-2.5 V, bcs passives) and over the row's conditions.
+Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit
+43cb971 on 2026-12-24. tumra_bias is simulated as extracted, tumra_ea as its schematic (its
+extracted netlist is judged only in its own configuration, below), the other blocks as
+schematics with estimated wire loads. No figure comes from the model yet. The verdict of
+`signoff run signoff/tumra.toml` is SIGNOFF OPEN: every row that is not met stands in
+`signoff/pending` with its reason. Corners are the five locked ones (typical; slow_cold and
+slow_hot at ss, 1.6 V, wcs passives; fast_cold and fast_hot at ff, 2.5 V, bcs passives), and
+each figure is the worst over the row's conditions at that corner.
 
-| Row | Limit | Typical | Worst (where) | Status |
-|---|---|---|---|---|
-| function_typical | at most 40 mV | 3.1 mV | 3.1 mV (typical) | met |
-| function | at most 40 mV | 3.1 mV | 5.9 mV (slow_hot) | met |
-| undershoot | at most 350 mV | 1130 mV | 1161 mV (slow_hot) | pending |
-| undershoot_eco (stretch) | at most 300 mV | 1137 mV | 1174 mV (slow_hot) | missed, stretch |
-| phase_margin | at least 45 deg | 61.1 deg | 57.5 deg (fast_cold, full, 100 pF) | met |
-| refbuf_phase_margin | at least 60 deg | 124.4 deg | 123.1 deg (slow_cold, eco) | met |
-| low_line | at most 1 % | 0.30 % | 0.40 % (fast_hot) | met |
-| line_step | at most 100 mV | 316 mV | 316 mV (typical, 10 pF) | pending |
-| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 19.9 mV | 24.2 mV (fast_cold, full) | met |
-| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -23.0 mV | -25.4 mV (slow_hot, full) | met |
-| startup_settle | at most 50 us | 29.5 us | 34.7 us (slow_cold, eco, 100 pF) | met |
-| startup_peak | at most 1.32 V | 1.339 V | 1.397 V (slow_cold, full, 10 pF) | pending |
-| bias_startup | at most 20 us | 11.0 us | 11.7 us (slow_cold, eco) | met |
-| quiescent_eco | at most 8 uA | 5.12 uA | typical only | met |
-| quiescent_full | at most 60 uA | 28.1 uA | typical only | met |
-| model_agreement | at most 20 % | not built | | pending |
-| psrr_10k (stretch) | at least 40 dB | not built | | pending |
-| ea_area, bias_area (stretch) | reported | not drawn | | pending |
-| release_overshoot (project) | at most 350 mV | 224 mV | 287 mV (slow_hot, eco, 10 pF) | met |
-| bleed_margin (project) | at least 1.2 | 20565 | 19.0 (fast_hot) | met |
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical, function | at most 40 mV | 11.7 | 12.8 | 17.2 | 6.0 | 7.7 | met |
+| undershoot (full, 100 pF) | at most 350 mV | 207 | 237 | 296 | 150 | 222 | met |
+| undershoot_eco (stretch) | at most 300 mV | 960 | 1059 | 1123 | 669 | 688 | missed |
+| phase_margin | at least 45 deg | 59.2 | 63.3 | 61.2 | 48.5 | 53.1 | met |
+| refbuf_phase_margin | at least 60 deg | 90.2 | 90.4 | 90.7 | 89.9 | 90.0 | met |
+| low_line | at most 1 % | 0.38 | 0.00 | 0.47 | 0.37 | 0.54 | met |
+| line_step | at most 100 mV | 62.2 | 59.9 | 75.6 | 51.3 | 63.6 | met |
+| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 17.2 | 15.9 | 14.0 | 22.9 | 22.5 | met |
+| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -28.2 | -29.6 | -32.2 | -22.4 | -24.0 | met |
+| startup_settle | at most 50 us | 23.0 | 35.8 | 28.1 | 14.2 | 13.4 | met |
+| startup_peak | at most 1.32 V | 1.209 | 1.207 | 1.210 | 1.215 | 1.229 | met |
+| bias_startup (extracted bias) | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
+| quiescent_eco | at most 8 uA | 6.89 | | | | | met |
+| quiescent_full | at most 60 uA | 56.9 | | | | | met |
+| model_agreement, psrr_10k | | | | | | | not built |
+| step_rise (project) | at most 350 mV | 171 | 198 | 208 | 131 | 147 | met |
+| step_ripple (project) | at most 24 mV | 0.004 | 0.098 | 0.043 | 0.000 | 0.000 | met |
+| bleed_margin (project) | at least 1.2 | 20565 | 8.7e7 | 72.8 | 2.7e6 | 19.0 | met |
+| reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
+| ea_lag_down (project) | at most 3 ns | 2.11 | 1.71 | 3.56 | 1.15 | 2.31 | missed at slow_hot |
+| ea_lag_up (project) | at most 3 ns | 2.42 | 2.10 | 3.77 | 1.62 | 2.71 | missed at slow_hot |
+| ea_cap_down (project) | 40 to 45 uA | 41.4 | 36.4 | 37.2 | 46.5 | 46.9 | missed at four corners |
+| ea_cap_up (project) | 40 to 45 uA | 42.3 | 37.5 | 38.1 | 47.6 | 47.5 | missed at four corners |
+| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 55.9 | 94.5 | 32.9 | 75.8 | 35.0 | missed at slow_cold |
+| ea_knee_sharp_down, ea_knee_soft (project) | at most 90 %, at least 50 % | | | | | | met |
 
-Other figures of the same run: the pass device leaks 0.28 uA at fast_hot with 1.3 V across it,
-against 5.3 uA of bleed. At ff, 125 C with wcs rhigh (`make crossings`, outside CI) it leaks
-0.28 uA against 3.2 uA of bleed. The reference buffer's idle output current at typical is
--61 nA in full mode (1.0 % of its 6 uA design tail) and 1.5 nA in eco (0.4 % of 0.4 uA).
+The drawn cells, from the same run:
+
+| Cell | Configuration | DRC | LVS | Area | Block row |
+|---|---|---|---|---|---|
+| tumra_bias | signoff/tumra_bias.toml | clean | match | 5794 um2 | bias_alone_settle met at every corner (SIGNOFF PASS) |
+| tumra_ea | signoff/tumra_ea.toml | clean | match | 25906 um2 | the ea_alone rows on the extracted amplifier, open where listed in `signoff/pending` |
+
+Our rule script gives, on both cells, the farthest N+ point 9.05 um (tumra_bias) and 17.05 um
+(tumra_ea) from a substrate tie against 20 um, and no wide-metal spacing violation. Three
+planted faults are caught: a reservoir switch drawn at a tenth of its width (reservoir_switch),
+a bias mirror leg wired to the wrong net in the layout (LVS), and substrate ties turned into bare
+metal (our LU.b measurement, which the kit's deck misses). Crossings outside CI are in
+`runs/crossings.txt` (`make crossings`).
 
 ## Blocks
 

@@ -41,20 +41,21 @@ current plus the bleed's.
 
 The idle Gm is about 12 uS in full mode and 1.4 uS in eco mode by the same hand estimate
 (output idle current times R IB over (n UT)^2, summed over both halves), so the 100 pF cases
-sit near the bound. The stability bench gives the margins measured on the schematic.
+sit near the bound. The measured margins and the step figures below come from the CI run of
+commit 43cb971 (amplifier schematic, bias extracted, worst over the load sweep).
 
 The cmim from vfb to shift_fb carries a falling vfb onto M4's gate, which M3 alone leaves to its
 IB sink. It bypasses a level shifter, so the margin was also run with it removed, to check that
-the capacitor is not what holds the loop stable.
+the capacitor is not what holds the loop stable. On a copy, before the bias block changed,
+typical gave 62.1 deg and fast_cold 51.1 deg without it, against 62.1 and 51.2 deg with it
+(full mode, 100 pF).
 
 | Phase margin (deg) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| full, 10 pF | 84.4 | 85.8 | 84.8 | 80.2 | 82.0 |
-| full, 100 pF | 62.1 | 66.2 | 64.0 | 51.2 | 56.0 |
-| eco, 10 pF | 85.5 | 85.9 | 84.9 | 85.8 | 84.9 |
-| eco, 100 pF | 77.1 | 78.6 | 77.5 | 74.0 | 75.8 |
-| full, 100 pF, cmim removed | 62.1 | | | 51.1 | |
-| eco, 100 pF, cmim removed | 77.1 | | | 74.0 | |
+| full, 10 pF | 82.2 | 83.4 | 82.5 | 78.6 | 80.0 |
+| full, 100 pF | 59.2 | 63.3 | 61.2 | 48.5 | 53.1 |
+| eco, 10 pF | 86.0 | 86.3 | 85.3 | 86.3 | 85.4 |
+| eco, 100 pF | 77.4 | 78.8 | 77.8 | 74.4 | 76.1 |
 
 ## Step behaviour
 
@@ -68,12 +69,15 @@ passes 100 mV on the 150 mV step to the moment the output current has made 63 % 
 
 | Full mode | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| lag, pull-down (ns) | 2.10 | 1.70 | 3.53 | 1.15 | 2.31 |
-| lag, pull-up (ns) | 2.42 | 2.09 | 3.76 | 1.62 | 2.72 |
-| lag on the 30 mV/ns ramp, down / up (ns) | 2.31 / 2.46 | 1.88 / 2.12 | 3.73 / 3.75 | 1.35 / 1.60 | 2.60 / 2.74 |
-| pull-down at 100 / 150 mV (uA) | 18.3 / 38.5 | 26.5 / 35.9 | 7.7 / 25.0 | 34.0 / 45.2 | 12.6 / 32.9 |
-| pull-up at 100 / 150 mV (uA) | 23.6 / 38.9 | 35.5 / 36.0 | 12.5 / 32.1 | 36.1 / 44.2 | 16.6 / 37.5 |
-| cap, pull-down / pull-up (uA) | 41.1 / 42.3 | 36.2 / 37.6 | 36.9 / 38.1 | 46.1 / 47.7 | 46.3 / 47.6 |
+| lag, pull-down (ns) | 2.10 | 1.71 | 3.56 | 1.15 | 2.31 |
+| lag, pull-up (ns) | 2.42 | 2.10 | 3.77 | 1.61 | 2.71 |
+| lag on the 30 mV/ns ramp, down / up (ns) | 2.31 / 2.46 | 1.88 / 2.12 | 3.69 / 3.77 | 1.35 / 1.60 | 2.59 / 2.74 |
+| pull-down at 100 / 150 mV (uA) | 18.3 / 38.6 | 26.6 / 36.0 | 7.7 / 25.1 | 34.1 / 45.3 | 12.6 / 33.1 |
+| pull-up at 100 / 150 mV (uA) | 23.6 / 38.9 | 35.5 / 35.9 | 12.5 / 32.1 | 36.1 / 44.2 | 16.6 / 37.5 |
+| cap, pull-down / pull-up (uA) | 41.4 / 42.3 | 36.4 / 37.5 | 37.2 / 38.1 | 46.5 / 47.6 | 46.9 / 47.5 |
+
+The extracted amplifier (ea_alone in its own configuration) is slower: 2.86 / 2.71 ns at
+typical and 5.02 / 4.28 ns at slow_hot, with caps of 37.7 / 39.0 uA at slow_hot.
 
 The knee (three quarters of the cap) sits near 130 mV (down) and 120 mV (up) at typical, about
 100 mV at slow_cold and 140 to 160 mV at slow_hot. In eco mode at typical the caps are 1.0 and
