@@ -229,7 +229,7 @@ through a Via1 and a Via2 on one spot, and the two Metal2 landings there (0.4 by
 ## Capacitor plates shorted on Metal4
 
 The first tumra_ea layout put the three cmim in a row with their Metal4 leads at the same two
-heights, so the lead of the rightmost capacitor ran through the leads of the others on its way to
+heights, so the connection of the rightmost capacitor ran through the connections of the others on its way to
 the columns, and LVS found shift_fb and conv joined to vss. Each capacitor now takes its own lane
 2 um above the last.
 
