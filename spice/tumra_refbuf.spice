@@ -5,6 +5,7 @@
 xtail tail nb_ref vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * two more units in full mode, 6 IB
 xtailfull tail_full nb_ref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* switch, a few mV at 3 uA
 xtailswitch tail mode_full tail_full vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIR

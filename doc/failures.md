@@ -265,3 +265,14 @@ With every small NMOS in the core row, the spaced tracks above it grew to about 
 LU.b measurement found the top of the row's active areas 23.95 um from the nearest ptap strip
 while the kit's deck passed. The switches, sinks and replica pair now have their own row below
 the core row, and the farthest N+ point is 17.05 um from a tie.
+
+## Extracted amplifier stalling the function bench at slow_cold
+
+Not fixed. With tumra_ea's extracted netlist in the regulator, the function bench at slow_cold
+had run 28 minutes of CPU time without finishing when the run was stopped, where the other
+corners took about 3 minutes and the schematic amplifier about one minute at the same corner. A
+copy with the full-mode instance alone ran start-up and the no-load plateau (140 us) in under 2
+minutes and had not reached 320 us after 8 minutes, so it stalls on the 3 mA plateau. A limit
+cycle brought by the extracted capacitance of the slewing nodes is suspected and was not seen.
+The regulator's rows simulate the amplifier's schematic until this is mended, and the extracted
+amplifier is judged in its own configuration.
