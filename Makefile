@@ -50,11 +50,15 @@ pictures: layout
 	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-# every configuration, whole, then the open items
+# every configuration, whole; the last lines name each configuration's exit status
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; : > build/signoff_status.txt; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run $$config; code=$$?; \
+	  verdict=$$(python3 -c 'import json,sys; print(json.load(open(sys.argv[1]))["verdict"])' \
+	    build/signoff/$$(basename $$config .toml)/report.json 2>/dev/null || echo "no report"); \
+	  echo "$$config: exit $$code, verdict $$verdict" >> build/signoff_status.txt; \
+	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
 pending:
@@ -63,7 +67,8 @@ pending:
 
 check: test rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	echo "== signoff exit status"; cat build/signoff_status.txt; exit $$status
 
 # block benches at crossings of the ranges, outside CI; the log is committed
 CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowline:ss_cold_1v5 \
