@@ -29,6 +29,7 @@ xwmodefull mode_full 0 cparasitic c=10f
 
 .control
 save v(vrb) v(vfb) i(vgate)
-tran 1n 92u
+* 20 ns steps between events; 1 ns steps throughout gave figures within 0.5 % at typical
+tran 1n 92u 0 20n
 write ea_step.raw v(vrb) v(vfb) i(vgate)
 .endc
