@@ -266,13 +266,31 @@ LU.b measurement found the top of the row's active areas 23.95 um from the neare
 while the kit's deck passed. The switches, sinks and replica pair now have their own row below
 the core row, and the farthest N+ point is 17.05 um from a tie.
 
-## Extracted amplifier stalling the function bench at slow_cold
+## Extracted amplifier limit-cycling at light load
 
-Not fixed. With tumra_ea's extracted netlist in the regulator, the function bench at slow_cold
-had run 28 minutes of CPU time without finishing when the run was stopped, where the other
-corners took about 3 minutes and the schematic amplifier about one minute at the same corner. A
-copy with the full-mode instance alone ran start-up and the no-load plateau (140 us) in under 2
-minutes and had not reached 320 us after 8 minutes, so it stalls on the 3 mA plateau. A limit
-cycle brought by the extracted capacitance of the slewing nodes is suspected and was not seen.
-The regulator's rows simulate the amplifier's schematic until this is mended, and the extracted
-amplifier is judged in its own configuration.
+With tumra_ea's extracted netlist in the regulator, the function bench at slow_cold (full mode,
+100 pF) did not finish. A copy that streamed its waveform showed why. From the start of the 0 to
+3 mA ramp, vout limit-cycled at 16 MHz between 0.88 and 1.27 V, with both limiters reaching
+their caps and the gate slewing 0.69 to 0.81 V. The schematic amplifier settled in the same deck,
+and the small-signal margin with the extracted amplifier was still 58 deg there (stability bench,
+slow_cold), so this is the large-signal limit cycle of a capped amplifier driving the gate, as
+in R1.
+
+Scratch decks with the schematic amplifier and the extracted capacitors added back by group
+showed that the coupling capacitors caused it, and not the ground ones or the extracted device
+geometry. No single group of nodes did it alone, and half of the coupling left the loop settled,
+so the margin had been thin. We tried two fixes on the same decks, scored by whether vout
+settled on the plateau:
+
+| Fix | 1x coupling | 1.5x coupling | 2x coupling |
+|---|---|---|---|
+| full-mode LCMFB resistors 0.9x (softer knee) | cycles | | |
+| full-mode LCMFB resistors 0.8x | settles | cycles | |
+| 0.25 pF from vout to the gate | settles | settles | |
+| 0.5 pF from vout to the gate | settles | settles | settles |
+
+The 0.5 pF cmim (xcmill) sits in tumra_pass beside the pass device. It feeds vout's slope back
+onto the gate, which damps the loop while the amplifier is capped. With it, the extracted
+amplifier simulates in every row of signoff/tumra.toml. At slow_cold the function bench gave
+12.8 mV of error, and the phase margin at fast_cold was 57.1 deg, where the schematic amplifier
+without the cap had 48.5 deg in the CI run of 43cb971 (signoff sim, one bench at one corner).
