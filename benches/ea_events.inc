@@ -29,7 +29,7 @@ xwmodefull mode_full 0 cparasitic c=10f
 
 .control
 save v(vrb) v(vfb) i(vgate)
-* 20 ns steps between events; 1 ns steps throughout gave figures within 0.5 % at typical
+* steps of at most 20 ns; at most 1 ns gave figures within 0.5 % at typical
 tran 1n 92u 0 20n
 write ea_step.raw v(vrb) v(vfb) i(vgate)
 .endc

@@ -389,3 +389,85 @@ a row: after the short is released vout peaks at 1.44 V (full) and 1.58 V (eco, 
 for 2.5 us), because the gate sits at vss during the short. Not reviewed: noise and PSRR,
 mismatch on bias_startup, the extracted load step at corners other than slow_cold, and layout.
 
+
+The drawn amplifier in the regulator
+------------------------------------
+
+With tumra_ea's extracted netlist in the regulator, the slow_cold function bench limit-cycled at
+light load (doc/failures.md). A first fix, 0.5 pF from vout to the gate in tumra_pass, went to
+one reviewer with no part in it, who ran benches one corner at a time on a copy. The fix that
+stands replaces it (D9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30
+
+   * - #
+     - Departure
+     - Reason
+   * - D9
+     - tumra_ea's layout shortens the slewing nets (two-finger core units, spaced mirror
+       column), xcshift is 1.9 pF, the full-mode LCMFB resistors are 17 / 34 kohm and the
+       shunt has 17 diodes (about 27 uA).
+     - The extracted coupling brought a large-signal limit cycle at slow_cold and cost
+       about 4 deg of margin at fast_cold. The loop keeps no compensation capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - The vout-to-gate capacitor also held the small-signal margin. Without it the extracted
+       amplifier gave 43.3 deg at fast_cold, full mode, 100 pF, and the specification's loop
+       has no compensation capacitor.
+     - fatal
+     - Capacitor removed. Margin taken back inside tumra_ea (D9), 46.3 deg there, and
+       45.9 deg with xcshift removed as well.
+     - phase_margin at every corner.
+   * - 25
+     - The first fix's margin was compared with the schematic amplifier's, not the extracted
+       one's without the fix.
+     - serious
+     - Both now quoted from the extracted amplifier (44.2 and 46.3 deg) in doc/failures.md.
+     - phase_margin.
+   * - 26
+     - The limit-cycle margin was shown only at slow_cold, nominal. The cap spreads with
+       mismatch (case 21), and the fast corners have a history of limit cycles.
+     - serious
+     - Not closed. The function bench, whose plateaus show a limit cycle, runs at every
+       corner. No step bench runs with mismatch.
+     - function and step_ripple at every corner (nominal).
+   * - 27
+     - A vout-to-gate capacitor costs line-step margin and PSRR.
+     - serious
+     - Removed with case 24. Line step at slow_hot is 75.5 mV.
+     - line_step.
+   * - 28
+     - The 10 pF undershoot at slow_hot was 336 mV, and no row holds undershoot at 10 pF.
+     - minor
+     - Not a limit of the specification, which takes 100 pF. It is 379 mV now and printed
+       by the loadstep bench.
+     - loadstep output at 10 pF.
+   * - 29
+     - The step_rise and step_ripple rows rely on the deck's default cload of 100 pF to share
+       the undershoot rows' runs.
+     - minor
+     - Kept. The row's text says 100 pF, and the deck's default is the specification's.
+     - signoff validate; loadstep.
+   * - 30
+     - The amplifier bench's 20 ns maximum step applies throughout and was compared with
+       1 ns steps at typical only.
+     - minor
+     - Comment corrected. slow_hot not compared.
+     - ea_step, ea_alone.
+   * - 31
+     - Records (open list, failures, amplifier notes) still described the schematic
+       amplifier.
+     - serious
+     - Rewritten with this change.
+     - signoff/pending, printed by CI.

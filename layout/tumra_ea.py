@@ -194,8 +194,9 @@ def centroids(stack, letters, legend):
 
 
 # PLACEMENT
-SLEWING = {"up", "down", "common", "shift_fb", "gate"}
-CORE = ("-ABBAABBAABBA-", {"A": "xm6", "B": "xm7"})
+SLEWING = {"up", "down", "common", "shift_fb", "gate", "mirror"}
+# Three two-finger units each, so that every drain strip on up and down is shared.
+CORE = ("-ABB-AAB-", {"A": "xm6", "B": "xm7"})
 OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
 TRIODE = ("-ABCCBA-", {"A": "xmr1", "B": "xmr2", "C": "xmrrep"})
 REPLICA_PAIR = ("-ABBA-", {"A": "xmref1", "B": "xmcg"})
@@ -210,7 +211,7 @@ SHIFTER = ("-AA-", {"A": "xm3"})
 # One Metal3 column for each net that leaves its channel. The nodes on the slewing path keep an empty
 # column and track on either side, because coupling between neighbours was most of their extracted load.
 COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
-           "down", None, "common", None, "gate", None, "mirror", "rgate", "shift_ref", "shift_shunt",
+           "down", None, "common", None, "gate", None, "mirror", None, "rgate", "shift_ref", "shift_shunt",
            "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
            "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
            "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
@@ -276,14 +277,16 @@ def main():
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
     row(mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswconv") + mos("xswref")
-        + mos("xmsink2") + mos("xmsink3") + mos("xmsinkshunt") + group(REPLICA_PAIR, "vss"), "vss")
+        + mos("xmsink2") + mos("xmsinkshunt") + group(REPLICA_PAIR, "vss"), "vss")
     ptap()
     row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss"), "vss")
     ptap()
-    row([resistor("xr1", 90, 4), resistor("xr1full", 90)] + mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp"),
-        "vss", gap=0.6)
+    # full-mode resistors first, so that up and down end near their columns
+    row([resistor("xr1full", 90), resistor("xr1", 90, 4)]
+        + mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp"), "vss", gap=0.6)
     ptap()
-    row([resistor("xr2", 90, 4), resistor("xr2full", 90)], "vss", gap=0.6)
+    # M3's sink sits here, below the input wells, which keeps the shift_fb column short.
+    row(mos("xmsink3") + [resistor("xr2full", 90), resistor("xr2", 90, 4)], "vss", gap=0.6)
     ptap()
     sheet.box("Metal1", SPINE[0], ends["vss"][first], SPINE[1], ends["vss"][-1])
     sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][first])

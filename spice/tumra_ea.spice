@@ -15,8 +15,9 @@ xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p 
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink (about 105 fF).
-xcshift vfb shift_fb cap_cmim w=20u l=20u
+* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink. About 2 pF, so
+* that shift_fb takes about nine tenths of the edge against the gates and the drawn wiring.
+xcshift vfb shift_fb cap_cmim w=36u l=36u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
@@ -29,8 +30,8 @@ xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=6
 * Own diode and sink, so that vfb does not couple through the shunt's gate into M1's gate.
 xmshuntref shift_shunt shift_shunt vrb vrb sg13_hv_pmos w=12u l=0.5u ng=2 as=3.48p ad=1.92p ps=18.96u pd=6.32u
 xmsinkshunt shift_shunt nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 16 diodes, about 25 uA in full mode
-xmshunt vss shift_shunt vfb vrb sg13_hv_pmos w=192u l=0.5u ng=16 as=28.56p ad=26.4p ps=223.6u pd=208.4u
+* 17 diodes, about 27 uA in full mode, for Go at fast_cold with 100 pF
+xmshunt vss shift_shunt vfb vrb sg13_hv_pmos w=204u l=0.5u ng=17 as=29.13p ad=29.13p ps=229.0u pd=229.0u
 
 * LCMFB CORE
 * 120 squares, weak inversion, six times the output devices
@@ -42,10 +43,11 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 * 1 Mohm, three times the eco design R, bounds R when the triode gate runs out
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
-* Full mode: 19 kohm on the up side, 38 kohm on the down side. The smaller up side
-* offsets M1's forward body bias, which makes the pull-up the stronger half.
-xr1full up full_up vss rhigh w=0.5u l=7u
-xr2full down full_down vss rhigh w=0.5u l=14u
+* Full mode: 17 kohm on the up side, 34 kohm on the down side. The smaller up side
+* offsets M1's forward body bias, which makes the pull-up the stronger half. With 19
+* and 38 kohm the drawn amplifier had 44 deg of margin at fast_cold, 100 pF.
+xr1full up full_up vss rhigh w=0.5u l=6.3u
+xr2full down full_down vss rhigh w=0.5u l=12.6u
 * 20u/0.5u switches, about a tenth of the full-mode resistors
 xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -2,6 +2,4 @@
 * 30 mA at 0.3 V dropout with the gate at 0.25 V, ss, 1.5 V
 * 3.0 mm gave 27.8 mA there, so 3.6 mm in 360 fingers of 10 um
 xm1 vout gate vin vin sg13_hv_pmos w=3600u l=0.45u ng=360 as=687p ad=684p ps=3.757m pd=3.737m
-* 0.5 pF from vout to the gate, damps the light-load limit cycle
-xcmill vout gate cap_cmim w=18u l=18u
 .ends tumra_pass

@@ -27,11 +27,9 @@ eco│ bias    │nb │ refbuf    │vrb │ ea  (CTA,     │gate│ pass    �
 
 Every device is sg13_hv (any node may see the full rail) or one of the kit's rhigh, rppd and
 cmim. All blocks are hand-written SPICE. tumra_ea and tumra_bias are drawn from the kit's
-PCells by short KLayout scripts (`layout/`). Every row of the regulator simulates tumra_bias's
-extracted netlist (capacitance only). tumra_ea's extracted netlist is judged in its own
-configuration (`signoff/tumra_ea.toml`), while the regulator's rows still simulate its
-schematic, because the extracted amplifier stalls the slow_cold function bench (open, see
-`signoff/pending`). tumra_refbuf, tumra_pass and tumra_bleed are simulated as schematics with
+PCells by short KLayout scripts (`layout/`). Every row of the regulator simulates the extracted
+netlists (capacitance only) of both drawn cells, and each drawn cell also has its own
+configuration (`signoff/tumra_bias.toml`, `signoff/tumra_ea.toml`). tumra_refbuf, tumra_pass and tumra_bleed are simulated as schematics with
 junction areas, and the nets between blocks carry estimated wire loads.
 
 ## Results
@@ -130,7 +128,7 @@ Two commands do all the set-up:
   it). It runs the measurement and rule tests, builds the layouts and runs the rule script on
   them, then `signoff run` whole on each configuration in `signoff/` (tumra.toml for every row
   of the specification, tumra_ea.toml and tumra_bias.toml for the drawn cells' DRC, LVS and
-  block rows), then prints `signoff/pending`.
+  block rows), then prints `signoff/pending` and each configuration's exit status and verdict.
 
 `make layout` writes the drawn cells' GDS to `build/layout/` (never committed), `make rules`
 measures LU.b and the wide-metal spacing rules on them, and `make pictures` redraws the PNGs in

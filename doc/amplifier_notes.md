@@ -14,8 +14,8 @@ the M9/M10 mirror. A series limiter on each output device caps the output curren
 |---|---|---|
 | IB (nb_ea unit) | 1.5 uA | 0.1 uA |
 | Output devices at idle (1:6 of M6/M7) | 250 nA | 17 nA |
-| LCMFB resistance, up / down side | about 14 / 23 kohm (rhigh 19 / 38 kohm with the triode devices) | triode devices with 1 Mohm bounds |
-| Shunt at vfb (16 times its own diode) | about 25 uA | about 1.6 uA |
+| LCMFB resistance, up / down side | rhigh 17 / 34 kohm in parallel with the triode devices | triode devices with 1 Mohm bounds |
+| Shunt at vfb (17 times its own diode) | about 27 uA | about 1.7 uA |
 | Output-current cap | vrb over 600 kohm rppd, times 21 (up) and 22 (down) | two pb_ea units, times 21 and 22, with a 156 kohm shared source resistor |
 
 The up side of the full-mode resistance is half the down side. M1's source sits above its well
@@ -48,7 +48,9 @@ The cmim from vfb to shift_fb carries a falling vfb onto M4's gate, which M3 alo
 IB sink. It bypasses a level shifter, so the margin was also run with it removed, to check that
 the capacitor is not what holds the loop stable. On a copy, before the bias block changed,
 typical gave 62.1 deg and fast_cold 51.1 deg without it, against 62.1 and 51.2 deg with it
-(full mode, 100 pF).
+(full mode, 100 pF). It is now 1.9 pF, against the drawn wiring on shift_fb, and the drawn
+amplifier gives 45.9 deg at fast_cold without it against 46.3 deg with it (signoff sim of the
+stability bench, full mode, 100 pF).
 
 | Phase margin (deg) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|

@@ -266,31 +266,93 @@ LU.b measurement found the top of the row's active areas 23.95 um from the neare
 while the kit's deck passed. The switches, sinks and replica pair now have their own row below
 the core row, and the farthest N+ point is 17.05 um from a tie.
 
+## Amplifier lag at slow_hot against node capacitance
+
+Not fixed. The extracted amplifier's lag at slow_hot was 5.06 ns (down) and 4.28 ns (up) against
+3 ns in ea_alone. Edits of the extracted netlist on scratch decks at slow_hot showed where it goes.
+Without the wiring capacitance of up and down the lags were 3.07 and 3.32 ns, without that of
+shift_fb the pull-down was 4.41 ns, and without that of mirror the pull-up was 3.60 ns. The core
+row's single-finger units also doubled the drain area of M6 and M7 on up and down, and each
+1 Mohm eco bound puts about 16 fF of its own on its end.
+
+We tried these changes together:
+
+- an eco-mode switch (2u/0.5u, gate at mode_eco) between each 1 Mohm bound and up or down, with
+  the full-mode resistors 2 and 4 % shorter to hold R;
+- xcshift from 20 to 36 um square;
+- M9 and M10 at 22u/0.5u instead of 30u/0.7u, about half the gate area at the same W/L;
+- M6 and M7 in three two-finger units each (-ABB-AAB-), so that every drain strip is shared;
+- in the layout, the switches and full-mode resistors at the left of their rows, M3's sink
+  beside the input wells and an empty column either side of mirror.
+
+Metal2 on up fell from 185 to 107 um and on down from 168 to 88 um, and the shift_fb column from
+130 to 59 um. DRC was clean and LVS matched. The figures below are for the extracted amplifier (ea_alone,
+full mode), with the figure before the change in brackets from the same bench.
+
+| Corner | Lag down / up (ns) | Cap down / up (uA) | Pull-down / pull-up at 100 mV (% of cap) |
+|---|---|---|---|
+| typical | 1.66 / 1.77 (2.84 / 2.70) | 41.8 / 42.1 (41.7 / 43.1) | 47.2 / 59.2 (47.1 / 58.1) |
+| slow_cold | 1.35 / 1.55 (2.26 / 2.39) | 36.8 / 37.3 (36.8 / 38.6) | 78.7 / 94.7 (76.5 / 93.8) |
+| slow_hot | 2.91 / 2.78 (5.06 / 4.28) | 37.7 / 38.0 (37.6 / 39.0) | 21.6 / 34.6 (21.4 / 33.7) |
+| fast_hot | did not run (3.14 / 2.97) | | |
+
+With the same cell in the regulator, ea_step at slow_hot gave 2.90 and 2.78 ns, and loadstep at
+slow_hot gave 277 mV of undershoot (eco 890 mV), a rise of 201 mV at most and 0.16 mV of ripple.
+The function bench at slow_cold gave 14.4 mV, stability at fast_cold 57.4 deg at worst (both with
+the 0.5 pF vout-to-gate capacitor of the next entry, since removed), and
+quiescent at typical 56.9 uA (full) and 6.88 uA (eco). The other benches and corners were not run.
+
+The change was not kept, for three reasons:
+
+- At fast_hot, ea_alone stops at the first error edge (60 us) with a timestep too small. The
+  switches cause it. With them removed from the extracted netlist on a scratch deck,
+  fast_hot ran at 2.33 / 2.18 ns. With the switches in place, M9 and M10 at L = 0.55 or
+  0.6 um stopped slow_hot in the same way at 11.6 us.
+- The pull-up cap fell by about 1 uA at the slow corners, where it is already below 40 uA. At
+  slow_hot, 0.8 uA of that comes from the shorter mirror, because M9 sits at its VSG and M10 at
+  0.6 V. The rest was not traced, and the shorter full-mode resistors are not the cause.
+- The pull-up knee at slow_cold, already past 90 %, grew from 93.8 to 94.7 %. The pull-down's
+  grew from 76.5 to 78.7 %, because the larger xcshift brings more of the error onto M4's gate
+  within the settling window.
+
+The layout changes, the two-finger core units and the larger xcshift were then kept, without the
+switches and the shorter mirror (next entry). Taking the 1 Mohm bounds off up and down in full
+mode, and a pull-up mirror that holds the cap at L = 0.5 um, are left for a next attempt.
+
 ## Extracted amplifier limit-cycling at light load
 
 With tumra_ea's extracted netlist in the regulator, the function bench at slow_cold (full mode,
 100 pF) did not finish. A copy that streamed its waveform showed why. From the start of the 0 to
-3 mA ramp, vout limit-cycled at 16 MHz between 0.88 and 1.27 V, with both limiters reaching
-their caps and the gate slewing 0.69 to 0.81 V. The schematic amplifier settled in the same deck,
-and the small-signal margin with the extracted amplifier was still 58 deg there (stability bench,
-slow_cold), so this is the large-signal limit cycle of a capped amplifier driving the gate, as
-in R1.
+3 mA ramp, vout limit-cycled at 16 MHz between 0.88 and 1.27 V, with both limiters at their caps
+and the gate slewing 0.69 to 0.81 V. The schematic amplifier settled in the same deck, and the
+small-signal margin with the extracted amplifier was still 58 deg there, so this is the
+large-signal limit cycle of a capped amplifier driving the gate, as in R1.
 
 Scratch decks with the schematic amplifier and the extracted capacitors added back by group
 showed that the coupling capacitors caused it, and not the ground ones or the extracted device
-geometry. No single group of nodes did it alone, and half of the coupling left the loop settled,
-so the margin had been thin. We tried two fixes on the same decks, scored by whether vout
-settled on the plateau:
+geometry. No single group of nodes did it alone, and half of the coupling left the loop settled.
 
-| Fix | 1x coupling | 1.5x coupling | 2x coupling |
-|---|---|---|---|
-| full-mode LCMFB resistors 0.9x (softer knee) | cycles | | |
-| full-mode LCMFB resistors 0.8x | settles | cycles | |
-| 0.25 pF from vout to the gate | settles | settles | |
-| 0.5 pF from vout to the gate | settles | settles | settles |
+A 0.5 pF cmim from vout to the gate in tumra_pass damped it even with twice the coupling, but a
+review found that the capacitor also held the small-signal margin. Without it the extracted
+amplifier gave 43.3 deg at fast_cold, full mode, 100 pF, and the specification's loop has no
+compensation capacitor. The capacitor was taken out again. The fix is inside tumra_ea:
 
-The 0.5 pF cmim (xcmill) sits in tumra_pass beside the pass device. It feeds vout's slope back
-onto the gate, which damps the loop while the amplifier is capped. With it, the extracted
-amplifier simulates in every row of signoff/tumra.toml. At slow_cold the function bench gave
-12.8 mV of error, and the phase margin at fast_cold was 57.1 deg, where the schematic amplifier
-without the cap had 48.5 deg in the CI run of 43cb971 (signoff sim, one bench at one corner).
+- The layout shortens the slewing nets. M6 and M7 are three two-finger units each, so every
+  drain strip on up and down is shared, mirror keeps an empty column on either side, M3's sink
+  sits below the input wells, and the full-mode resistors sit at the near end of their rows.
+- xcshift grows from 0.6 to 1.9 pF, so that shift_fb follows a falling vfb against the drawn
+  wiring.
+- The full-mode LCMFB resistors drop from 19 / 38 to 17 / 34 kohm and the shunt takes a 17th
+  diode (about 27 uA), which lowers the idle Gm and raises Go.
+
+| Extracted amplifier, signoff sim | Before | After |
+|---|---|---|
+| function, slow_cold, error | did not finish | 13.4 mV |
+| phase margin, fast_cold, full, 100 pF | 44.2 deg (layout change alone) | 46.3 deg |
+| undershoot, slow_hot, full, 100 pF | | 293.6 mV |
+| dc_error_low, slow_hot (3 sigma, 30 samples) | -41.4 mV with 15 / 30 kohm | -34.7 mV |
+
+With 15 / 30 kohm the margin was 47.7 deg, but dc_error_low missed at slow_hot, so the
+resistors stop at 17 / 34 kohm. The margin without xcshift is 45.9 deg, so the capacitor is not
+what holds it. The lag at slow_hot fell from 5.06 / 4.28 ns to 3.58 / 4.01 ns (ea_alone,
+extracted).
