@@ -34,56 +34,55 @@ junction areas, and the nets between blocks carry estimated wire loads.
 
 ## Results
 
-Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit
-43cb971 on 2026-12-24. tumra_bias is simulated as extracted, tumra_ea as its schematic (its
-extracted netlist is judged only in its own configuration, below), the other blocks as
-schematics with estimated wire loads. No figure comes from the model yet. The verdict of
-`signoff run signoff/tumra.toml` is SIGNOFF OPEN: every row that is not met stands in
-`signoff/pending` with its reason. Corners are the five locked ones (typical; slow_cold and
-slow_hot at ss, 1.6 V, wcs passives; fast_cold and fast_hot at ff, 2.5 V, bcs passives), and
-each figure is the worst over the row's conditions at that corner.
+Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit dd8ec20
+on 2026-12-24, 1527 s on 8 cores. Both drawn cells are simulated extracted, the other blocks as
+schematics with estimated wire loads. No figure comes from the model yet. That run ended with
+SIGNOFF FAIL on `signoff/tumra.toml`: the refbuf_loop bench at typical, eco, found an operating
+point with vout at 0.861 V. The bench now gives ngspice's transient fallback 100 us, as dcerror
+does, and its runs at typical, slow_cold and fast_hot regulate again (signoff sim); the whole CI
+has not been rerun since. Every other row that is not met stands in `signoff/pending`. Corners
+are the five locked ones, and each figure is the worst over the row's conditions at that corner.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | at most 40 mV | 11.7 | 12.8 | 17.2 | 6.0 | 7.7 | met |
-| undershoot (full, 100 pF) | at most 350 mV | 207 | 237 | 296 | 150 | 222 | met |
-| undershoot_eco (stretch) | at most 300 mV | 960 | 1059 | 1123 | 669 | 688 | missed |
-| phase_margin | at least 45 deg | 59.2 | 63.3 | 61.2 | 48.5 | 53.1 | met |
-| refbuf_phase_margin | at least 60 deg | 90.2 | 90.4 | 90.7 | 89.9 | 90.0 | met |
-| low_line | at most 1 % | 0.38 | 0.00 | 0.47 | 0.37 | 0.54 | met |
-| line_step | at most 100 mV | 62.2 | 59.9 | 75.6 | 51.3 | 63.6 | met |
-| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 17.2 | 15.9 | 14.0 | 22.9 | 22.5 | met |
-| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -28.2 | -29.6 | -32.2 | -22.4 | -24.0 | met |
-| startup_settle | at most 50 us | 23.0 | 35.8 | 28.1 | 14.2 | 13.4 | met |
-| startup_peak | at most 1.32 V | 1.209 | 1.207 | 1.210 | 1.215 | 1.229 | met |
-| bias_startup (extracted bias) | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
-| quiescent_eco | at most 8 uA | 6.89 | | | | | met |
-| quiescent_full | at most 60 uA | 56.9 | | | | | met |
+| function_typical, function | at most 40 mV | 12.3 | 13.4 | 17.9 | 6.2 | 8.2 | met |
+| undershoot (full, 100 pF) | at most 350 mV | 203 | 256 | 294 | 146 | 221 | met |
+| undershoot_eco (stretch) | at most 300 mV | 986 | 1067 | 1127 | 688 | 709 | missed |
+| phase_margin | at least 45 deg | 58.1 | 61.2 | 60.8 | 46.3 | 52.9 | met |
+| refbuf_phase_margin | at least 60 deg | 90.3 (full) | 90.4 | 90.8 | 90.0 | 90.1 | no value at typical eco in that run |
+| low_line | at most 1 % | 0.38 | 0.02 | 0.48 | 0.38 | 0.54 | met |
+| line_step | at most 100 mV | 60.9 | 57.3 | 75.5 | 49.2 | 63.3 | met |
+| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 19.1 | 20.4 | 15.5 | 23.2 | 21.2 | met |
+| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -30.0 | -31.2 | -34.7 | -23.5 | -25.3 | met |
+| startup_settle | at most 50 us | 22.5 | 44.2 | 27.0 | 15.3 | 13.0 | met |
+| startup_peak | at most 1.32 V | 1.215 | 1.202 | 1.211 | 1.212 | 1.227 | met |
+| bias_startup | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
+| quiescent_eco | at most 8 uA | 7.00 | | | | | met |
+| quiescent_full | at most 60 uA | 58.6 | | | | | met |
 | model_agreement, psrr_10k | | | | | | | not built |
-| step_rise (project) | at most 350 mV | 171 | 198 | 208 | 131 | 147 | met |
-| step_ripple (project) | at most 24 mV | 0.004 | 0.098 | 0.043 | 0.000 | 0.000 | met |
-| bleed_margin (project) | at least 1.2 | 20565 | 8.7e7 | 72.8 | 2.7e6 | 19.0 | met |
+| step_rise, step_rise_10p (project) | at most 350 mV | 169 | 192 | 205 | 129 | 145 | met |
+| step_ripple, step_ripple_10p (project) | at most 24 mV | 0.002 | 0.161 | 0.028 | 0.000 | 0.000 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
-| ea_lag_down (project) | at most 3 ns | 2.11 | 1.71 | 3.56 | 1.15 | 2.31 | missed at slow_hot |
-| ea_lag_up (project) | at most 3 ns | 2.42 | 2.10 | 3.77 | 1.62 | 2.71 | missed at slow_hot |
-| ea_cap_down (project) | 40 to 45 uA | 41.4 | 36.4 | 37.2 | 46.5 | 46.9 | missed at four corners |
-| ea_cap_up (project) | 40 to 45 uA | 42.3 | 37.5 | 38.1 | 47.6 | 47.5 | missed at four corners |
-| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 55.9 | 94.5 | 32.9 | 75.8 | 35.0 | missed at slow_cold |
+| ea_lag_down (project) | at most 3 ns | 2.12 | 1.76 | 3.59 | 1.10 | 2.11 | missed at slow_hot |
+| ea_lag_up (project) | at most 3 ns | 2.53 | 2.17 | 4.01 | 1.62 | 2.80 | missed at slow_hot |
+| ea_cap_down (project) | 40 to 45 uA | 41.7 | 36.6 | 37.5 | 46.7 | 47.3 | missed at four corners |
+| ea_cap_up (project) | 40 to 45 uA | 43.1 | 38.3 | 38.7 | 48.6 | 48.3 | missed at four corners |
+| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.3 | 93.8 | 30.0 | 73.2 | 32.4 | missed at slow_cold |
 | ea_knee_sharp_down, ea_knee_soft (project) | at most 90 %, at least 50 % | | | | | | met |
 
-The drawn cells, from the same run:
+The undershoot at 10 pF, which no row limits, is 257 / 262 / 379 / 179 / 248 mV. The drawn
+cells, from the same run:
 
 | Cell | Configuration | DRC | LVS | Area | Block row |
 |---|---|---|---|---|---|
 | tumra_bias | signoff/tumra_bias.toml | clean | match | 5794 um2 | bias_alone_settle met at every corner (SIGNOFF PASS) |
-| tumra_ea | signoff/tumra_ea.toml | clean | match | 25906 um2 | the ea_alone rows on the extracted amplifier, open where listed in `signoff/pending` |
+| tumra_ea | signoff/tumra_ea.toml | clean | match | 27920 um2 | the ea_alone rows, open where listed in `signoff/pending` |
 
-Our rule script gives, on both cells, the farthest N+ point 9.05 um (tumra_bias) and 17.05 um
-(tumra_ea) from a substrate tie against 20 um, and no wide-metal spacing violation. Three
-planted faults are caught: a reservoir switch drawn at a tenth of its width (reservoir_switch),
-a bias mirror leg wired to the wrong net in the layout (LVS), and substrate ties turned into bare
-metal (our LU.b measurement, which the kit's deck misses). Crossings outside CI are in
-`runs/crossings.txt` (`make crossings`).
+Three planted faults are caught: a reservoir switch drawn at a tenth of its width
+(reservoir_switch), a bias mirror leg wired to the wrong net in the layout (LVS), and substrate
+ties turned into bare metal (our LU.b measurement, which the kit's deck misses). Crossings
+outside CI are in `runs/crossings.txt` (`make crossings`), from commit adf8d02 with the
+schematic amplifier. They have not been rerun with the drawn one.
 
 ## Blocks
 

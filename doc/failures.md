@@ -356,3 +356,12 @@ With 15 / 30 kohm the margin was 47.7 deg, but dc_error_low missed at slow_hot, 
 resistors stop at 17 / 34 kohm. The margin without xcshift is 45.9 deg, so the capacitor is not
 what holds it. The lag at slow_hot fell from 5.06 / 4.28 ns to 3.58 / 4.01 ns (ea_alone,
 extracted).
+
+## Buffer loop bench settling on a wrong operating point
+
+In the CI run of dd8ec20, refbuf_loop at typical, eco, with the drawn amplifier found an
+operating point with vout at 0.861 V, so the bench gave no margin and the configuration failed.
+Newton's method had converged to that point, so ngspice's default transient fallback never ran.
+The bench now sets the same 100 us transient fallback as dcerror, and typical, slow_cold and
+fast_hot give 109.1, 109.9 and 108.1 deg in eco (signoff sim, one bench at one corner). The
+whole CI has not been rerun since.
