@@ -23,8 +23,8 @@ vsense inject fbref 0
 xdut vin 0 vref eco vout vout vrb vrb fbref vin tumra_core
 
 .control
-* Eco idles at a few nA, where Newton's method can settle on a point with vout near 0.86 V
-* (typical, extracted amplifier), so the transient fallback runs 100 us as in dcerror.
+* Eco idles at a few nA, where Newton's method settled on a point with vout near 0.86 V
+* (typical, drawn amplifier), so the operating point comes from a 100 us transient as in dcerror.
 optran 1 1 1 100n 100u 0
 compose loads_eco values 0 300u 3m
 compose loads_full values 0 3m 30m

@@ -38,8 +38,8 @@ Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of 
 on 2026-12-24, 1527 s on 8 cores. Both drawn cells are simulated extracted, the other blocks as
 schematics with estimated wire loads. No figure comes from the model yet. That run ended with
 SIGNOFF FAIL on `signoff/tumra.toml`: the refbuf_loop bench at typical, eco, found an operating
-point with vout at 0.861 V. The bench now gives ngspice's transient fallback 100 us, as dcerror
-does, and its runs at typical, slow_cold and fast_hot regulate again (signoff sim); the whole CI
+point with vout at 0.861 V. The bench now takes its operating points from a 100 us transient, as
+dcerror does, and its runs at typical, slow_cold and fast_hot regulate again (signoff sim); the whole CI
 has not been rerun since. Every other row that is not met stands in `signoff/pending`. Corners
 are the five locked ones, and each figure is the worst over the row's conditions at that corner.
 

@@ -362,6 +362,7 @@ extracted).
 In the CI run of dd8ec20, refbuf_loop at typical, eco, with the drawn amplifier found an
 operating point with vout at 0.861 V, so the bench gave no margin and the configuration failed.
 Newton's method had converged to that point, so ngspice's default transient fallback never ran.
-The bench now sets the same 100 us transient fallback as dcerror, and typical, slow_cold and
+The bench now takes its operating points with the same optran setting as dcerror (a 100 us
+transient), and typical, slow_cold and
 fast_hot give 109.1, 109.9 and 108.1 deg in eco (signoff sim, one bench at one corner). The
 whole CI has not been rerun since.
