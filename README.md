@@ -39,7 +39,7 @@ on 2026-12-24, 1527 s on 8 cores. Both drawn cells are simulated extracted, the 
 schematics with estimated wire loads. No figure comes from the model yet. That run ended with
 SIGNOFF FAIL on `signoff/tumra.toml`: the refbuf_loop bench at typical, eco, found an operating
 point with vout at 0.861 V. The bench now takes its operating points from a 100 us transient, as
-dcerror does, and its runs at typical, slow_cold and fast_hot regulate again (signoff sim); the whole CI
+dcerror does, and its runs regulate again at all five corners (signoff sim, 105.1 deg at worst in eco); the whole CI
 has not been rerun since. Every other row that is not met stands in `signoff/pending`. Corners
 are the five locked ones, and each figure is the worst over the row's conditions at that corner.
 

@@ -363,6 +363,6 @@ In the CI run of dd8ec20, refbuf_loop at typical, eco, with the drawn amplifier 
 operating point with vout at 0.861 V, so the bench gave no margin and the configuration failed.
 Newton's method had converged to that point, so ngspice's default transient fallback never ran.
 The bench now takes its operating points with the same optran setting as dcerror (a 100 us
-transient), and typical, slow_cold and
-fast_hot give 109.1, 109.9 and 108.1 deg in eco (signoff sim, one bench at one corner). The
+transient), and the eco runs give 109.1, 109.9, 109.5, 105.1 and 108.1 deg at typical,
+slow_cold, slow_hot, fast_cold and fast_hot (signoff sim, one bench at one corner). The
 whole CI has not been rerun since.
