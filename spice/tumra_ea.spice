@@ -15,7 +15,7 @@ xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p 
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink. About 2 pF, so
+* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink. 1.9 pF, so
 * that shift_fb takes about nine tenths of the edge against the gates and the drawn wiring.
 xcshift vfb shift_fb cap_cmim w=36u l=36u
 
