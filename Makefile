@@ -50,15 +50,16 @@ pictures: layout
 	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-# every configuration, whole; the last lines name each configuration's exit status
+# every configuration, whole; the last lines name each configuration's exit status and failed items
 signoff: layout
-	@status=0; : > build/signoff_status.txt; for config in $(CONFIGS); do \
+	@status=0; : > build/signoff_status.txt; : > build/signoff_failures.txt; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; code=$$?; \
 	  verdict=$$(python3 -c 'import json,sys; print(json.load(open(sys.argv[1]))["verdict"])' \
 	    build/signoff/$$(basename $$config .toml)/report.json 2>/dev/null || echo "no report"); \
 	  echo "$$config: exit $$code, verdict $$verdict" >> build/signoff_status.txt; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ $$code -eq 0 ] || { status=1; python3 tools/failed_items.py \
+	    build/signoff/$$(basename $$config .toml)/report.json >> build/signoff_failures.txt; }; \
 	done; exit $$status
 
 pending:
@@ -68,7 +69,8 @@ pending:
 check: test rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
-	echo "== signoff exit status"; cat build/signoff_status.txt; exit $$status
+	echo "== signoff exit status"; cat build/signoff_status.txt; \
+	if [ -s build/signoff_failures.txt ]; then echo "== failed items"; cat build/signoff_failures.txt; fi; exit $$status
 
 # block benches at crossings of the ranges, outside CI; the log is committed
 CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowline:ss_cold_1v5 \
