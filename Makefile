@@ -10,9 +10,13 @@ LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
 
 all: check
 
-$(PYTHON):
+# model and test dependencies
+$(VENV)/requirements.stamp: requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(PYTHON): $(VENV)/requirements.stamp
 
 # The rule tests draw their layouts with the same KLayout release as $(PYTHON_EXE).
 $(VENV)/klayout.stamp: $(PYTHON)
@@ -51,7 +55,7 @@ pictures: layout
 	done
 
 # every configuration, whole; the last lines name each configuration's exit status and failed items
-signoff: layout
+signoff: layout $(PYTHON)
 	@status=0; : > build/signoff_status.txt; : > build/signoff_failures.txt; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; code=$$?; \

@@ -117,6 +117,8 @@ def main():
     sheet.box("ThickGateOx", outline.left - 0.5, outline.bottom - 0.5, outline.right + 0.5, outline.top + 0.5)
 
     sheet.save(OUTPUT)
+    # the drawn outline, thick oxide included
+    outline = sheet.top.dbbox()
     print(f"{OUTPUT}: {outline.width():.2f} um x {outline.height():.2f} um, {len(stack.devices)} devices placed")
 
 

@@ -356,6 +356,8 @@ def main():
     if widest > RIGHT - 1.0:
         raise ValueError(f"a row reaches x = {widest:.2f} um, beyond the tap strips")
     sheet.save(OUTPUT)
+    # the drawn outline, thick oxide included
+    outline = sheet.top.dbbox()
     print(f"{OUTPUT}: {outline.width():.2f} um x {outline.height():.2f} um, {len(PLACED)} devices "
           f"in {len(stack.devices)} units placed")
 
