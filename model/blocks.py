@@ -169,7 +169,7 @@ class ErrorAmplifier:
             mark = before + 0.632 * (settled - before)
             after = (time > start) & (time < end)
             crossed = numpy.nonzero((current[after] - mark) * (settled - before) >= 0)[0]
-            if not len(crossed) or abs(settled - before) < 1e-6:
+            if not len(crossed) or abs(settled - before) < 10e-9:
                 raise spice.SimulationError(f"the amplifier's output did not follow a {LAG_STEP * 1e3:g} mV step")
             lags.append(time[after][crossed[0]] - start)
         return lags
