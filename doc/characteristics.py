@@ -1,0 +1,122 @@
+"""Prints the datasheet's electrical characteristics as a markdown table, from one CI run's outputs.
+
+usage: characteristics.py RUN_FOLDER LABEL   (RUN_FOLDER is build/signoff/tumra of that run)
+"""
+import csv
+import json
+import os
+import sys
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+TRANSISTORS = "transistors, drawn cells extracted"
+
+# ROWS
+# (label, values.csv row, unit, format, source)
+ROWS = [
+    ("Output error over load and plateaus", "function", "mV", "{:.1f}", TRANSISTORS),
+    ("DC error, mean + 3 sigma, 30 samples", "dc_error_high", "mV", "{:.1f}", TRANSISTORS),
+    ("DC error, mean - 3 sigma, 30 samples", "dc_error_low", "mV", "{:.1f}", TRANSISTORS),
+    ("Undershoot, 0 to 30 mA in 1 us, 100 pF, full", "undershoot", "mV", "{:.0f}", TRANSISTORS),
+    ("Undershoot, 0 to 3 mA in 1 us, 100 pF, eco", "undershoot_eco", "mV", "{:.0f}", TRANSISTORS),
+    ("Rise through both edges, 100 pF", "step_rise", "mV", "{:.0f}", TRANSISTORS),
+    ("Rise through both edges, 10 pF", "step_rise_10p", "mV", "{:.0f}", TRANSISTORS),
+    ("Ripple before each edge, 10 and 100 pF", "step_ripple", "mV", "{:.3f}", TRANSISTORS),
+    ("Line step 1.6 to 2.5 V in 1 us, 30 mA", "line_step", "mV", "{:.1f}", TRANSISTORS),
+    ("Output at 1.5 V against 2.0 V input, 30 mA", "low_line", "%", "{:.2f}", TRANSISTORS),
+    ("Phase margin, bleed only to full load, 10 and 100 pF", "phase_margin", "deg", "{:.1f}", TRANSISTORS),
+    ("Start-up to within 2 %, 10 us ramp", "startup_settle", "us", "{:.1f}", TRANSISTORS),
+    ("Start-up peak", "startup_peak", "V", "{:.3f}", TRANSISTORS),
+    ("Bias start-up", "bias_startup", "us", "{:.1f}", TRANSISTORS),
+    ("Quiescent current, eco, no load", "quiescent_eco", "uA", "{:.2f}", TRANSISTORS),
+    ("Quiescent current, full, no load", "quiescent_full", "uA", "{:.1f}", TRANSISTORS),
+]
+
+# (label, model.json result, unit, format)
+MODEL = [
+    ("Undershoot, 0 to 30 mA in 1 us, 100 pF, full", "undershoot_model_mv", "mV", "{:.0f}"),
+    ("Model against transistors, that undershoot", "undershoot_error_pct", "%", "{:.1f}"),
+    ("Undershoot, 0 to 3 mA in 1 us, 100 pF, eco", "undershoot_eco_model_mv", "mV", "{:.0f}"),
+    ("Offset at no load", "offset_mv", "mV", "{:.1f}"),
+    ("Load regulation, 0 to 30 mA", "load_regulation_mv", "mV", "{:.1f}"),
+    ("Line regulation, 30 mA", "line_regulation_mv_per_v", "mV/V", "{:.1f}"),
+    ("PSRR at 100 Hz, 30 mA", "psrr_100_db", "dB", "{:.1f}"),
+    ("PSRR at 10 kHz, 30 mA", "psrr_10k_db", "dB", "{:.1f}"),
+    ("PSRR at 1 MHz, 30 mA", "psrr_1meg_db", "dB", "{:.1f}"),
+    ("Phase margin at 30 mA, 100 pF", "phase_margin_deg", "deg", "{:.1f}"),
+    ("Output noise at 10 kHz, 30 mA (estimate from .noise)", "noise_10k_nv", "nV/rtHz", "{:.0f}"),
+    ("Output noise, 10 Hz to 10 MHz, 30 mA (estimate from .noise)", "noise_uvrms", "uVrms", "{:.0f}"),
+]
+
+
+class CharacteristicsError(Exception):
+    pass
+
+
+def transistor_rows(folder):
+    path = os.path.join(folder, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise CharacteristicsError(f"cannot read {path}: {error}") from None
+    values = {}
+    for record in records:
+        corner = record["where"].split()[0]
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def model_results(folder):
+    results = {}
+    for corner in CORNERS:
+        path = os.path.join(folder, "spec", "model", corner, "model.json")
+        try:
+            with open(path) as handle:
+                results[corner] = json.load(handle)["results"]
+        except (OSError, ValueError, KeyError) as error:
+            raise CharacteristicsError(f"cannot read {path}: {error}") from None
+    return results
+
+
+def spread(by_corner, fmt):
+    """min, typical and max over the corners and every condition of each."""
+    every = [value for values in by_corner.values() for value in values]
+    typical = by_corner.get("typical")
+    if not every or typical is None:
+        raise CharacteristicsError("a row has no value at typical")
+    low, high = fmt.format(min(every)), fmt.format(max(every))
+    middle = fmt.format(typical[0]) if len(typical) == 1 else f"{fmt.format(min(typical))} to {fmt.format(max(typical))}"
+    if len(by_corner) == 1:
+        return "", middle, ""
+    return low, middle, high
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder, label = arguments
+    try:
+        rows = transistor_rows(folder)
+        models = model_results(folder)
+        lines = ["| Characteristic | Min | Typ | Max | Unit | From |", "|---|---|---|---|---|---|"]
+        for name, row, unit, fmt, source in ROWS:
+            if row not in rows:
+                raise CharacteristicsError(f"no row {row} in the run")
+            low, middle, high = spread(rows[row], fmt)
+            lines.append(f"| {name} | {low} | {middle} | {high} | {unit} | {source}, {label} |")
+        for name, key, unit, fmt in MODEL:
+            by_corner = {corner: [results[key]] for corner, results in models.items() if key in results}
+            if len(by_corner) != len(CORNERS):
+                raise CharacteristicsError(f"model figure {key} is missing at a corner")
+            low, middle, high = spread(by_corner, fmt)
+            lines.append(f"| {name} | {low} | {middle} | {high} | {unit} | model, {label} |")
+    except CharacteristicsError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
