@@ -366,3 +366,50 @@ The bench now takes its operating points with the same optran setting as dcerror
 transient), and the eco runs give 109.1, 109.9, 109.5, 105.1 and 108.1 deg at typical,
 slow_cold, slow_hot, fast_cold and fast_hot (signoff sim, one bench at one corner). The
 whole CI has not been rerun since.
+
+## Model undershoot of 1177 mV against 203 mV
+
+The first run of the model at typical collapsed the output in the load step (1177 mV of
+undershoot, where the load-step bench gives 203 mV) and rang with vout above 1.6 V. Two of its
+parameters were wrong.
+
+- Cgd of the pass device was read from the drain current's response to the gate. PSP's charges
+  are not reciprocal, and that transcapacitance turns negative at gate levels near 1 V, which
+  made the two-node matrix nonsense. Cgd now comes from the gate current's response to vout,
+  which stays between 0.60 and 1.71 pF.
+- The amplifier's lag was taken from the small-signal transconductance, which falls 3 dB near
+  14 MHz at idle (11 ns). The LCMFB speeds the amplifier up as its current grows, so the lag
+  that matters is the large-signal one. It now comes from a 150 mV error step on the extracted
+  amplifier, 2.4 ns for the pull-down and 3.6 ns for the pull-up at typical.
+
+The vfb pin also read -1.6 pF at 1 MHz, a lagging conductance of the input devices and the
+shunt rather than a capacitance. The DC table carries that current, so the pin capacitances are
+read at 300 MHz (0.24 pF). With these changes the model gives 222.7 mV at typical, 9.5 % above
+the transistors.
+
+## Model lag step at slow_cold, eco
+
+At slow_cold the eco amplifier's step response changed by less than the 1 uA that the lag
+extraction took as the least response, so the model bench stopped there. The floor is now
+10 nA.
+
+## Drawn outline reported without the thick oxide
+
+The area test of the layout scripts found that both scripts printed the outline before drawing
+the thick-oxide ring, 0.5 um on each side, so they reported 76.00 x 74.25 um for tumra_bias
+where the GDS is 77.00 x 75.25 um (signoff's area, 5794 um2, was always the GDS's). Both now
+print the outline after the last shape.
+
+## Planted fault that moves the model
+
+Three candidates were tried before the bleed fault (signoff sim, one bench at one corner):
+
+- The pass device at half its fingers: lowline at slow_cold had not finished after 11 minutes of
+  wall time (lowline takes about 1 minute), so its rerun at every corner would have stretched CI.
+- The pass device at 300 fingers: low_line stayed at 0.0095 % at slow_cold, so no row caught it.
+- The reservoir switch's gate on nb_ref: reservoir_switch caught it (2.31 kohm at typical), but
+  the model's undershoot moved by only 0.7 mV, because the model treats the reservoir as a
+  capacitor and the switch resistance does not reach it.
+
+The bleed with half its squares moves the model's eco undershoot at typical from 732.8 to 650.0
+mV and is caught by quiescent_eco (10.16 uA against 8 uA at typical), whose bench runs once.
