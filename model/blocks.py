@@ -105,7 +105,7 @@ def _noise(plots, name):
     if not runs:
         raise spice.SimulationError(f"no noise spectrum for {name}")
     frequency = numpy.array(runs[0]["frequency"]).real
-    density = numpy.abs(numpy.array(runs[0]["onoise_spectrum"]))
+    density = numpy.real(numpy.array(runs[0]["onoise_spectrum"]))
     if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0):
         raise spice.SimulationError(f"{name}: noise density is zero, negative or not finite")
     return frequency, density

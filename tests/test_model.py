@@ -7,7 +7,7 @@ import klayout.db as db
 import numpy
 import pytest
 
-from model import loop, spice
+from model import blocks, loop, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -153,3 +153,37 @@ def test_reported_area_is_the_drawn_outline(cell, tmp_path):
     assert width == pytest.approx(outline.width(), abs=0.01)
     assert height == pytest.approx(outline.height(), abs=0.01)
     assert width * height > 1000
+
+
+# TABLES AND SPECTRA
+class Plot:
+    def __init__(self, name, vectors):
+        self.name, self.vectors = name, vectors
+
+    def __getitem__(self, key):
+        return self.vectors[key]
+
+
+def test_table_interpolates_between_points():
+    table = blocks.Table([0.0, 1.0], [0.0, 2.0], [[0.0, 2.0], [10.0, 12.0]])
+    assert table(0.5, 1.0) == pytest.approx(6.0)
+    # clamped at the edges
+    assert table(2.0, 0.0) == pytest.approx(10.0)
+
+
+def test_table_with_a_gap_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.Table([0.0, 1.0], [0.0, 1.0], [[0.0, float("nan")], [1.0, 1.0]])
+
+
+def test_silent_or_negative_noise_fails():
+    for density in ([1e-9, 0.0], [1e-9, -1e-9], [1e-9, float("nan")]):
+        plot = Plot("Noise Spectral Density Curves", {"frequency": [10.0, 100.0], "onoise_spectrum": density})
+        with pytest.raises(spice.SimulationError):
+            blocks._noise([plot], "case")
+
+
+def test_noise_spectrum_is_read():
+    plot = Plot("Noise Spectral Density Curves", {"frequency": [10.0, 100.0], "onoise_spectrum": [2e-9, 1e-9]})
+    frequency, density = blocks._noise([plot], "case")
+    assert list(density) == [2e-9, 1e-9]
