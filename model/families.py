@@ -39,7 +39,7 @@ def main():
                 for edge in EDGES:
                     figure, _, _ = undershoot(model, load, edge, pass_caps)
                     steps.append({"mode": mode, "cload": cload, "load": load, "edge": edge, "undershoot_mv": figure})
-                    print(f"undershoot_{mode}_{cload * 1e12:g}p_{load * 1e3:g}ma_{edge * 1e6:g}us_mv = {figure:.6g}")
+                    print(f"undershoot_{mode}_{cload * 1e12:g}p_{load * 1e3:g}ma_{edge * 1e9:.0f}ns_mv = {figure:.6g}")
 
     # MODEL AGAINST TRANSISTORS
     compare = []
