@@ -171,3 +171,9 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/amplifier_notes.md`: the error amplifier's idle point, stability bound and step behaviour.
 - `doc/layout_tumra_ea.png`, `doc/layout_tumra_bias.png`: the drawn cells.
+- `doc/plot_*.png`: datasheet plots at the typical corner, drawn by `doc/plots.py` from
+  `signoff sim` runs (`make plots`). Each names its run, its source (model or extracted
+  transistors) and the commit checked out when it was drawn, marked where the design or bench
+  files differed from that commit. The model-family plots
+  (`plot_families.png`, `plot_loadstep_compare.png`) wait for the `model_families` bench of
+  `datasheet/tumra.toml`, which does not exist yet, so `make plots` stops there.
