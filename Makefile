@@ -54,13 +54,11 @@ pictures: layout
 	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-# datasheet plots in doc/ from typical runs, one simulation at a time; the model families come
-# from datasheet/tumra.toml, so the target stops there while that configuration is missing
+# datasheet plots in doc/ from typical runs, one simulation at a time
 plots: layout $(PYTHON)
 	$(SIGNOFF) sim signoff/tumra.toml model --corner typical -j 1
 	$(SIGNOFF) sim signoff/tumra.toml stability --corner typical -j 1
 	$(SIGNOFF) sim signoff/tumra.toml startup --corner typical -j 1
-	@test -f datasheet/tumra.toml || { echo "plots: no datasheet/tumra.toml, so the model_families bench cannot run"; exit 1; }
 	$(SIGNOFF) sim datasheet/tumra.toml model_families --corner typical -j 1
 	$(PYTHON) doc/plots.py build/signoff doc
 

@@ -174,6 +174,5 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 - `doc/plot_*.png`: datasheet plots at the typical corner, drawn by `doc/plots.py` from
   `signoff sim` runs (`make plots`). Each names its run, its source (model or extracted
   transistors) and the commit checked out when it was drawn, marked where the design or bench
-  files differed from that commit. The model-family plots
-  (`plot_families.png`, `plot_loadstep_compare.png`) wait for the `model_families` bench of
-  `datasheet/tumra.toml`, which does not exist yet, so `make plots` stops there.
+  files differed from that commit. The model-family plots (`plot_families.png`,
+  `plot_loadstep_compare.png`) come from the `model_families` bench of `datasheet/tumra.toml`.
