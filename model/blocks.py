@@ -8,8 +8,8 @@ VRB = 1.2
 
 # SWEEPS
 ERROR_SPAN = 0.6
-ERROR_STEP = 0.005
-GATE_STEP = 0.15
+ERROR_STEP = 0.01
+GATE_STEP = 0.3
 PASS_GATE_STEP = 0.005
 PASS_OUT_STEP = 0.05
 AC_SWEEP = "ac dec 10 10 1g"
@@ -156,14 +156,14 @@ class ErrorAmplifier:
         The small-signal bandwidth at idle says little here, since the LCMFB speeds the amplifier up as its current grows.
         """
         low, high = VRB - LAG_STEP, VRB + LAG_STEP
-        wave = f"pwl(0 {VRB:g} 100n {VRB:g} 101n {low:g} 300n {low:g} 301n {high:g} 500n {high:g})"
+        wave = f"pwl(0 {VRB:g} 40n {VRB:g} 41n {low:g} 140n {low:g} 141n {high:g} 240n {high:g})"
         held = self._held(0.0, gate)
         held["vfb"] = wave
-        plot = [plot for plot in spice.run(self.corner, "ea.sp", f"ea_lag_{self.mode}", ["tran 0.1n 500n 0 0.2n"], **held)
+        plot = [plot for plot in spice.run(self.corner, "ea.sp", f"ea_lag_{self.mode}", ["tran 0.1n 240n 0 0.2n"], **held)
                 if plot.name.lower().startswith("transient")][0]
         time, current = numpy.array(plot["time"]), numpy.array(plot["i(vgate)"])
         lags = []
-        for start, end in ((100.5e-9, 300e-9), (300.5e-9, 500e-9)):
+        for start, end in ((40.5e-9, 140e-9), (140.5e-9, 240e-9)):
             before = float(numpy.interp(start - 1e-9, time, current))
             settled = float(numpy.interp(end - 1e-9, time, current))
             mark = before + 0.632 * (settled - before)

@@ -7,8 +7,8 @@ from . import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "loadstep.sp")
-# the step edge is at 100 us (measure/benches.py); the undershoot is over well before 110 us
-STOP = 110e-6
+# the step edge is at 100 us (measure/benches.py); the undershoot is over well before 104 us
+STOP = 104e-6
 
 
 def load_step(corner, eco, cload):
