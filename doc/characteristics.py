@@ -1,6 +1,7 @@
-"""Prints the datasheet's electrical characteristics as a markdown table, from one CI run's outputs.
+"""usage: characteristics.py RUN_FOLDER LABEL
 
-usage: characteristics.py RUN_FOLDER LABEL   (RUN_FOLDER is build/signoff/tumra of that run)
+Generates the electrical characteristics table of doc/datasheet.md (markdown, on stdout) from one CI
+run's outputs. RUN_FOLDER is build/signoff/tumra of that run, LABEL names the run.
 """
 import csv
 import json
@@ -11,24 +12,22 @@ CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 TRANSISTORS = "transistors, drawn cells extracted"
 
 # ROWS
-# (label, values.csv row, unit, format, source)
+# (label, values.csv rows taken together, unit, format, source)
 ROWS = [
-    ("Output error over load and plateaus", "function", "mV", "{:.1f}", TRANSISTORS),
-    ("DC error, mean + 3 sigma, 30 samples", "dc_error_high", "mV", "{:.1f}", TRANSISTORS),
-    ("DC error, mean - 3 sigma, 30 samples", "dc_error_low", "mV", "{:.1f}", TRANSISTORS),
-    ("Undershoot, 0 to 30 mA in 1 us, 100 pF, full", "undershoot", "mV", "{:.0f}", TRANSISTORS),
-    ("Undershoot, 0 to 3 mA in 1 us, 100 pF, eco", "undershoot_eco", "mV", "{:.0f}", TRANSISTORS),
-    ("Rise through both edges, 100 pF", "step_rise", "mV", "{:.0f}", TRANSISTORS),
-    ("Rise through both edges, 10 pF", "step_rise_10p", "mV", "{:.0f}", TRANSISTORS),
-    ("Ripple before each edge, 10 and 100 pF", "step_ripple", "mV", "{:.3f}", TRANSISTORS),
-    ("Line step 1.6 to 2.5 V in 1 us, 30 mA", "line_step", "mV", "{:.1f}", TRANSISTORS),
-    ("Output at 1.5 V against 2.0 V input, 30 mA", "low_line", "%", "{:.2f}", TRANSISTORS),
-    ("Phase margin, bleed only to full load, 10 and 100 pF", "phase_margin", "deg", "{:.1f}", TRANSISTORS),
-    ("Start-up to within 2 %, 10 us ramp", "startup_settle", "us", "{:.1f}", TRANSISTORS),
-    ("Start-up peak", "startup_peak", "V", "{:.3f}", TRANSISTORS),
-    ("Bias start-up", "bias_startup", "us", "{:.1f}", TRANSISTORS),
-    ("Quiescent current, eco, no load", "quiescent_eco", "uA", "{:.2f}", TRANSISTORS),
-    ("Quiescent current, full, no load", "quiescent_full", "uA", "{:.1f}", TRANSISTORS),
+    ("Output error over load and plateaus", ["function"], "mV", "{:.1f}", TRANSISTORS),
+    ("DC error over load, mean -3 to +3 sigma, 30 samples", ["dc_error_low", "dc_error_high"], "mV", "{:.1f}", TRANSISTORS),
+    ("Undershoot, 0 to 30 mA in 1 us, 100 pF, full", ["undershoot"], "mV", "{:.0f}", TRANSISTORS),
+    ("Undershoot, 0 to 3 mA in 1 us, 100 pF, eco", ["undershoot_eco"], "mV", "{:.0f}", TRANSISTORS),
+    ("Rise through both edges, both modes, 10 and 100 pF", ["step_rise", "step_rise_10p"], "mV", "{:.0f}", TRANSISTORS),
+    ("Ripple before each edge, both modes, 10 and 100 pF", ["step_ripple", "step_ripple_10p"], "mV", "{:.3f}", TRANSISTORS),
+    ("Line step 1.6 to 2.5 V in 1 us, 30 mA, 10 and 100 pF", ["line_step"], "mV", "{:.1f}", TRANSISTORS),
+    ("Output at 1.5 V against 2.0 V input, 30 mA", ["low_line"], "%", "{:.2f}", TRANSISTORS),
+    ("Phase margin, bleed only to full load, both modes, 10 and 100 pF", ["phase_margin"], "deg", "{:.1f}", TRANSISTORS),
+    ("Start-up to within 2 %, 10 us ramp, both modes, 10 and 100 pF", ["startup_settle"], "us", "{:.1f}", TRANSISTORS),
+    ("Start-up peak", ["startup_peak"], "V", "{:.3f}", TRANSISTORS),
+    ("Bias start-up, both modes", ["bias_startup"], "us", "{:.1f}", TRANSISTORS),
+    ("Quiescent current, eco, no load", ["quiescent_eco"], "uA", "{:.2f}", TRANSISTORS),
+    ("Quiescent current, full, no load", ["quiescent_full"], "uA", "{:.1f}", TRANSISTORS),
 ]
 
 # (label, model.json result, unit, format)
@@ -85,7 +84,9 @@ def spread(by_corner, fmt):
     if not every or typical is None:
         raise CharacteristicsError("a row has no value at typical")
     low, high = fmt.format(min(every)), fmt.format(max(every))
-    middle = fmt.format(typical[0]) if len(typical) == 1 else f"{fmt.format(min(typical))} to {fmt.format(max(typical))}"
+    middle = fmt.format(min(typical))
+    if fmt.format(max(typical)) != middle:
+        middle += f" to {fmt.format(max(typical))}"
     if len(by_corner) == 1:
         return "", middle, ""
     return low, middle, high
@@ -100,10 +101,14 @@ def main(arguments):
         rows = transistor_rows(folder)
         models = model_results(folder)
         lines = ["| Characteristic | Min | Typ | Max | Unit | From |", "|---|---|---|---|---|---|"]
-        for name, row, unit, fmt, source in ROWS:
-            if row not in rows:
-                raise CharacteristicsError(f"no row {row} in the run")
-            low, middle, high = spread(rows[row], fmt)
+        for name, names, unit, fmt, source in ROWS:
+            by_corner = {}
+            for row in names:
+                if row not in rows:
+                    raise CharacteristicsError(f"no row {row} in the run")
+                for corner, values in rows[row].items():
+                    by_corner.setdefault(corner, []).extend(values)
+            low, middle, high = spread(by_corner, fmt)
             lines.append(f"| {name} | {low} | {middle} | {high} | {unit} | {source}, {label} |")
         for name, key, unit, fmt in MODEL:
             by_corner = {corner: [results[key]] for corner, results in models.items() if key in results}

@@ -34,14 +34,13 @@ junction areas, and the nets between blocks carry estimated wire loads.
 
 ## Results
 
-Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit dd8ec20
-on 2026-12-24, 1527 s on 8 cores. Both drawn cells are simulated extracted, the other blocks as
-schematics with estimated wire loads. No figure comes from the model yet. That run ended with
-SIGNOFF FAIL on `signoff/tumra.toml`: the refbuf_loop bench at typical, eco, found an operating
-point with vout at 0.861 V. The bench now takes its operating points from a 100 us transient, as
-dcerror does, and its runs regulate again at all five corners (signoff sim, 105.1 deg at worst in eco); the whole CI
-has not been rerun since. Every other row that is not met stands in `signoff/pending`. Corners
-are the five locked ones, and each figure is the worst over the row's conditions at that corner.
+Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true) of commit
+1e600c9 on 2026-12-24. It exited 0 after 1953 s on 8 cores, two of which were busy with other
+runs for part of that time. tumra.toml ended SIGNOFF OPEN, tumra_bias.toml SIGNOFF PASS and
+tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated extracted, the other blocks as
+schematics with estimated wire loads. Every row that is not met stands in `signoff/pending`.
+Corners are the five locked ones, and each figure is the worst over the row's conditions at that
+corner. The model's figures come from later runs of its bench and are in `doc/datasheet.md`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +48,7 @@ are the five locked ones, and each figure is the worst over the row's conditions
 | undershoot (full, 100 pF) | at most 350 mV | 203 | 256 | 294 | 146 | 221 | met |
 | undershoot_eco (stretch) | at most 300 mV | 986 | 1067 | 1127 | 688 | 709 | missed |
 | phase_margin | at least 45 deg | 58.1 | 61.2 | 60.8 | 46.3 | 52.9 | met |
-| refbuf_phase_margin | at least 60 deg | 90.3 (full) | 90.4 | 90.8 | 90.0 | 90.1 | no value at typical eco in that run |
+| refbuf_phase_margin | at least 60 deg | 90.3 | 90.4 | 90.8 | 90.0 | 90.1 | met |
 | low_line | at most 1 % | 0.38 | 0.02 | 0.48 | 0.38 | 0.54 | met |
 | line_step | at most 100 mV | 60.9 | 57.3 | 75.5 | 49.2 | 63.3 | met |
 | dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 19.1 | 20.4 | 15.5 | 23.2 | 21.2 | met |
@@ -59,7 +58,7 @@ are the five locked ones, and each figure is the worst over the row's conditions
 | bias_startup | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
 | quiescent_eco | at most 8 uA | 7.00 | | | | | met |
 | quiescent_full | at most 60 uA | 58.6 | | | | | met |
-| model_agreement, psrr_10k | | | | | | | not built |
+MODELROWS
 | step_rise, step_rise_10p (project) | at most 350 mV | 169 | 192 | 205 | 129 | 145 | met |
 | step_ripple, step_ripple_10p (project) | at most 24 mV | 0.002 | 0.161 | 0.028 | 0.000 | 0.000 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
@@ -114,9 +113,11 @@ The project needs:
   specification at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed is on the pending list, `signoff/pending`.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3 with venv. `make` builds `build/venv` with pytest, and with the klayout package
-  of the same version as the kit's KLayout for the rule tests. The measurement code itself
-  uses only the standard library.
+- Python 3 with venv. `make` builds `build/venv` from `requirements.txt` (numpy, scipy,
+  matplotlib and pytest, pinned), and adds the klayout package of the same version as the kit's
+  KLayout for the rule and area tests. The measurement code in `measure/` uses only the
+  standard library. The model in `model/` uses numpy and scipy, and `doc/plots.py` uses
+  matplotlib.
 - KLayout's Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3), which places the
   kit's PCells in the layout scripts and runs our rule script.
 
@@ -136,7 +137,9 @@ tumra_bias, so there is no RTL and no digital flow.
 
 `make crossings` runs block benches at crossings of the specification's ranges (slow and cold
 at 1.5 V, fast and hot at low supply, transistors against passives) outside CI and writes
-`runs/crossings.txt`.
+`runs/crossings.txt`. `make plots` runs the model, stability and start-up benches and the
+model's load-step families (`datasheet/tumra.toml`) at typical, one simulation at a time, and
+redraws the datasheet plots in `doc/` (about 20 minutes on one core).
 
 ## Benches
 
@@ -164,9 +167,13 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags | tumra_ea with the bias and the buffer, gate held by a source, vfb at vrb minus an error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways; lag from 100 mV of error to 63 % of the settled output current |
 | ea_alone | as ea_step | the same with the undrawn buffer replaced by its reservoir fed through 10 kohm, for the amplifier's own configuration |
 | bias_alone | settle_us | tumra_bias alone with its consumers, sink current within 5 % from a 10 us ramp |
+| model | undershoot_model_mv, undershoot_transistor_mv, undershoot_error_pct (a magnitude), psrr_10k_db, offset, regulation, noise, eco undershoot | command bench (`python -m model`): DC, AC, .noise and step runs of each block at the run's corner (`model/decks/`), the loop's equations in `model/loop.py`, and the loadstep deck itself stopped 10 us after the edge |
+| model_families (datasheet/tumra.toml) | undershoot against load, edge, load capacitance and mode | the model at typical, and the loadstep deck at 10 and 100 pF in both modes for comparison |
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating conditions, electrical characteristics over the five
+  corners, typical curves, the model and the known limits.
 - `doc/design_review.rst`: the design review's cases, fixes and the benches that cover them.
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/amplifier_notes.md`: the error amplifier's idle point, stability bound and step behaviour.
