@@ -106,8 +106,9 @@ specification's as locked in ``signoff/tumra.limits.toml``; project rows are in
      - Signed figures let dropout and an optimistic model pass: a fall of vout at 1.5 V gives
        a negative shift below the 1 % limit, as does a model that reads low.
      - serious
-     - shift_pct is a magnitude. The model's undershoot_error_pct will be a magnitude too.
-     - tests/test_measure.py (a dropout of -8.3 % reads 8.3 %), low_line.
+     - shift_pct is a magnitude, and so is the model's undershoot_error_pct.
+     - tests/test_measure.py (a dropout of -8.3 % reads 8.3 %), low_line, tests/test_model.py
+       (a model 50 % low or high reads 50 %), model_agreement.
    * - 13
      - Full-mode phase margin is worst near 40 uA of load, not at bleed-only load, where
        gmp = Go Cg / Cgd.

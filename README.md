@@ -58,7 +58,8 @@ corner. The model's figures come from later runs of its bench and are in `doc/da
 | bias_startup | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
 | quiescent_eco | at most 8 uA | 7.00 | | | | | met |
 | quiescent_full | at most 60 uA | 58.6 | | | | | met |
-MODELROWS
+| model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 9.5 | | | | | met |
+| psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.4 | 31.5 | 31.1 | 43.3 | 43.1 | missed at three corners |
 | step_rise, step_rise_10p (project) | at most 350 mV | 169 | 192 | 205 | 129 | 145 | met |
 | step_ripple, step_ripple_10p (project) | at most 24 mV | 0.002 | 0.161 | 0.028 | 0.000 | 0.000 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
@@ -77,11 +78,14 @@ cells, from the same run:
 | tumra_bias | signoff/tumra_bias.toml | clean | match | 5794 um2 | bias_alone_settle met at every corner (SIGNOFF PASS) |
 | tumra_ea | signoff/tumra_ea.toml | clean | match | 27920 um2 | the ea_alone rows, open where listed in `signoff/pending` |
 
-Three planted faults are caught: a reservoir switch drawn at a tenth of its width
-(reservoir_switch), a bias mirror leg wired to the wrong net in the layout (LVS), and substrate
-ties turned into bare metal (our LU.b measurement, which the kit's deck misses). Crossings
-outside CI are in `runs/crossings.txt` (`make crossings`), from commit adf8d02 with the
-schematic amplifier. They have not been rerun with the drawn one.
+Four planted faults are caught in that run: a reservoir switch drawn at a tenth of its width
+(reservoir_switch), a bleed with half its squares (quiescent_eco, 10.16 uA at typical; the same
+slip takes the model's eco undershoot at typical from 732.8 to 650.0 mV), a bias mirror leg wired
+to the wrong net in the layout (LVS), and substrate ties turned into bare metal (our LU.b
+measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
+(`make crossings`, commit f8cd7eb, both drawn cells extracted). Every crossing meets its rows except
+the amplifier's project rows at 1.5 V, ss, -40 C and at ss, -40 C with bcs passives, which
+`signoff/pending` lists, and the eco undershoot stretch row.
 
 ## Blocks
 
