@@ -129,10 +129,11 @@ Two commands do all the set-up:
 
 - `make sim` runs the function bench at the typical corner.
 - `make check` is the test command that CI runs (`.ci/run` installs what is missing and calls
-  it). It runs the measurement and rule tests, builds the layouts and runs the rule script on
+  it). It runs the measurement, model, plot and rule tests, builds the layouts and runs the rule script on
   them, then `signoff run` whole on each configuration in `signoff/` (tumra.toml for every row
   of the specification, tumra_ea.toml and tumra_bias.toml for the drawn cells' DRC, LVS and
-  block rows), then prints `signoff/pending` and each configuration's exit status and verdict.
+  block rows), then prints `signoff/pending`, each configuration's exit status and verdict, and
+  the failed items of any configuration that fails (`tools/failed_items.py`).
 
 `make layout` writes the drawn cells' GDS to `build/layout/` (never committed), `make rules`
 measures LU.b and the wide-metal spacing rules on them, and `make pictures` redraws the PNGs in
