@@ -139,14 +139,18 @@ Full-mode undershoot, 0 to 30 mA in 1 us into 100 pF, from the CI run of 1e600c9
 At slow_cold the first dip agrees within 5 mV, but the transistors keep ringing through the
 edge with growing swings, and their lowest point (256 mV) comes in a later cycle. The model's
 ringing decays, so it reads 21 % low there. The other modes and loads at typical, from
-`signoff sim datasheet/tumra.toml model_families --corner typical` at 6599707:
+`signoff sim datasheet/tumra.toml model_families --corner typical` at ee18f5a (`make plots`):
 
 | Mode, load capacitance | Model | Transistors | Difference |
 |---|---|---|---|
-| full, 10 pF | 317.1 mV | 256.7 mV | 23.5 % |
-| full, 100 pF | 222.7 mV | 203.2 mV | 9.5 % |
-| eco, 10 pF | 799.7 mV | 955.8 mV | 16.3 % |
-| eco, 100 pF | 732.8 mV | 986.2 mV | 25.7 % |
+| full, 10 pF | 316.9 mV | 256.7 mV | 23.5 % |
+| full, 100 pF | 222.6 mV | 203.2 mV | 9.5 % |
+| eco, 10 pF | 797.5 mV | 955.8 mV | 16.6 % |
+| eco, 100 pF | 731.0 mV | 986.2 mV | 25.9 % |
+
+In eco the transistors' output falls to about 0.23 V and recovers more slowly than the model's.
+The model has a coarser amplifier table at ee18f5a than at 1e600c9 (10 mV and 0.3 V steps
+against 5 mV and 0.15 V), which moves its full-mode undershoot at typical from 222.7 to 222.6 mV.
 
 The small-signal side agrees with the stability bench: at typical, 30 mA, 100 pF the model gives
 84.3 deg of phase margin and the transistors 84.2 deg (stability bench of the same CI run, its
