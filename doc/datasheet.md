@@ -148,7 +148,7 @@ ringing decays, so it reads 21 % low there. The other modes and loads at typical
 | eco, 10 pF | 797.5 mV | 955.8 mV | 16.6 % |
 | eco, 100 pF | 731.0 mV | 986.2 mV | 25.9 % |
 
-In eco the transistors' output falls to about 0.23 V and recovers more slowly than the model's.
+In eco the transistors' output falls to 0.21 V (100 pF) and 0.24 V (10 pF) and recovers more slowly than the model's.
 The model has a coarser amplifier table at ee18f5a than at 1e600c9 (10 mV and 0.3 V steps
 against 5 mV and 0.15 V), which moves its full-mode undershoot at typical from 222.7 to 222.6 mV.
 
