@@ -1,11 +1,9 @@
 import json
 import math
 import os
-import sys
 
 import numpy
 
-from measure import raw
 from . import blocks, loop, spice, transistor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -132,8 +130,4 @@ def noise_density(model, parts, device, bleed, point):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, loop.ModelError, raw.RawError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop.command(main, "model")

@@ -1,10 +1,8 @@
 import json
 import os
-import sys
 
 import numpy
 
-from measure import raw
 from . import blocks, loop, spice, transistor
 from .__main__ import FULL_LOAD, PASS_GATES, ROOT, regulator
 
@@ -62,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, loop.ModelError, raw.RawError) as error:
-        print(f"model families: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop.command(main, "model families")

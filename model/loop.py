@@ -1,10 +1,12 @@
 import math
 import re
+import sys
 
 import numpy
 from scipy import integrate, optimize
 
-from . import blocks
+from measure import raw
+from . import blocks, spice
 
 BOLTZMANN = 1.380649e-23
 
@@ -208,3 +210,12 @@ def error_pct(model, transistor):
     if not transistor > 0:
         raise ModelError(f"no transistor figure to compare with ({transistor})")
     return abs(model - transistor) / transistor * 100.0
+
+
+def command(main, label):
+    """Run a model command; a failed simulation or solution exits non-zero with one line."""
+    try:
+        main()
+    except (spice.SimulationError, ModelError, raw.RawError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)
