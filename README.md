@@ -30,7 +30,10 @@ cmim. All blocks are hand-written SPICE. tumra_ea and tumra_bias are drawn from 
 PCells by short KLayout scripts (`layout/`). Every row of the regulator simulates the extracted
 netlists (capacitance only) of both drawn cells, and each drawn cell also has its own
 configuration (`signoff/tumra_bias.toml`, `signoff/tumra_ea.toml`). tumra_refbuf, tumra_pass and tumra_bleed are simulated as schematics with
-junction areas, and the nets between blocks carry estimated wire loads.
+junction areas, and the nets between blocks carry estimated wire loads. A Python model of the
+loop (`model/`), built from block simulations at each corner, gives PSRR, noise and load-step
+families and is compared with the transistors on the full-mode undershoot. The datasheet is
+`doc/datasheet.md`.
 
 ## Results
 
@@ -40,7 +43,8 @@ runs for part of that time. tumra.toml ended SIGNOFF OPEN, tumra_bias.toml SIGNO
 tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated extracted, the other blocks as
 schematics with estimated wire loads. Every row that is not met stands in `signoff/pending`.
 Corners are the five locked ones, and each figure is the worst over the row's conditions at that
-corner. The model's figures come from later runs of its bench and are in `doc/datasheet.md`.
+corner. The model's figures from the same run, and its families from `make plots`, are in
+`doc/datasheet.md`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|

@@ -14,14 +14,17 @@ while it draws its step current, and gives the output a soft start.
 ## Block diagram
 
 ```
-            ┌───────┐ nb_ref ┌─────────┐ vrb  ┌──────────┐ gate ┌───────┐
-  eco ─────►│ bias  ├───────►│ refbuf  ├─────►│ ea       ├─────►│ pass  ├──┬──► vout
-            │       ├─┐      │ + resv. │      │ (LCMFB)  │      └───┬───┘  │
-            └───────┘ │      └────▲────┘      └────▲─────┘        vin   ┌─┴─┐
-                      │ nb_ea,    │ vref           │ vfb                │bleed
-                      └ pb_ea ────┼───────────────►┘◄──────────────────┤   │
-                                  │                                    └─┬─┘
-                                 vref                                    vss
+                  vref
+                   |
+       +------+    v     +-----------+   vrb   +-----------+   gate   +------+
+eco -->| bias |--------->| refbuf    |-------->| ea        |--------->| pass |---+---> vout
+       |      |  nb_ref  | reservoir |         | LCMFB CTA |          +------+   |
+       +------+          +-----------+         +-----------+                     +---> bleed to vss
+          |                                      ^       ^                       |
+          +--------------------------------------+       |          vfb          |
+                 nb_ea, pb_ea, mode lines                +-----------------------+
+
+vin feeds bias, refbuf, ea and pass. vss is ground.
 ```
 
 Both drawn cells (tumra_bias, tumra_ea) are laid out from the kit's PCells. Their layouts are in
@@ -118,7 +121,7 @@ wire capacitance, the amplifier's output capacitance and the reservoir. The ampl
 current, its vfb pin current (which includes the shunt) and its vrb pin current are DC tables
 against error and gate level, followed by a first-order lag of the pull-down or pull-up time
 constant, read from a 150 mV error step on the extracted amplifier. The pass device's current is
-a DC table against gate and output, the bleed and the buffer's output current are DC curves.
+a DC table against gate and output, and the bleed's and the buffer's currents are DC curves.
 The same blocks' AC admittances at the full-load operating point give the loop gain, PSRR and
 the noise transfer, and their .noise runs give the noise currents at their pins.
 
