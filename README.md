@@ -38,9 +38,8 @@ families and is compared with the transistors on the full-mode undershoot. The d
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true) of commit
-1e600c9 on 2026-12-24. It exited 0 after 1953 s on 8 cores, two of which were busy with other
-runs for part of that time. tumra.toml ended SIGNOFF OPEN, tumra_bias.toml SIGNOFF PASS and
-tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated extracted, the other blocks as
+aa981a6 on 2026-12-24. It exited 0 after 1765 s on 8 cores. tumra.toml ended SIGNOFF OPEN,
+tumra_bias.toml SIGNOFF PASS and tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated extracted, the other blocks as
 schematics with estimated wire loads. Every row that is not met stands in `signoff/pending`.
 Corners are the five locked ones, and each figure is the worst over the row's conditions at that
 corner. The model's figures from the same run, and its families from `make plots`, are in
