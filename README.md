@@ -83,7 +83,8 @@ cells, from the same run:
 
 Four planted faults are caught in that run: a reservoir switch drawn at a tenth of its width
 (reservoir_switch), a bleed with half its squares (quiescent_eco, 10.16 uA at typical; the same
-slip takes the model's eco undershoot at typical from 732.8 to 650.0 mV), a bias mirror leg wired
+slip takes the model's eco undershoot at typical from 731.0 to 648.2 mV, signoff sim of the model
+bench on a patched copy of a8a80a2), a bias mirror leg wired
 to the wrong net in the layout (LVS), and substrate ties turned into bare metal (our LU.b
 measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
 (`make crossings`, commit f8cd7eb, both drawn cells extracted). Every crossing meets its rows except

@@ -402,7 +402,7 @@ print the outline after the last shape.
 
 ## Planted fault that moves the model
 
-Three candidates were tried before the bleed fault (signoff sim, one bench at one corner):
+Three candidates were tried before the bleed fault (signoff sim, one bench at one corner, at f8cd7eb):
 
 - The pass device at half its fingers: lowline at slow_cold had not finished after 11 minutes of
   wall time (lowline takes about 1 minute), so its rerun at every corner would have stretched CI.
