@@ -151,7 +151,8 @@ ringing decays, so it reads 21 % low there. The other modes and loads at typical
 | eco, 10 pF | 797.5 mV | 955.8 mV | 16.6 % |
 | eco, 100 pF | 731.0 mV | 986.2 mV | 25.9 % |
 
-In eco the transistors' output falls to 0.21 V (100 pF) and 0.24 V (10 pF) and recovers more slowly than the model's.
+In eco the transistors' output falls to 0.21 V (100 pF) and 0.24 V (10 pF) and recovers more
+slowly than the model's.
 
 The small-signal side agrees with the stability bench: at typical, 30 mA, 100 pF the model gives
 84.3 deg of phase margin and the transistors 84.2 deg (stability bench of the same CI run, its
@@ -171,8 +172,8 @@ on each run.
   most 205 mV.
 - The error amplifier's own rows are open at some corners: its lag at slow_hot (3.59 / 4.01 ns
   against 3 ns), its current cap outside 40 to 45 uA at the slow and fast corners, and the
-  sharp pull-up knee at slow_cold (93.8 % against 90 %). These are project rows; the
-  specification's rows are met.
+  sharp pull-up knee at slow_cold (93.8 % against 90 %). These are project rows. Every
+  binding row of the specification is met.
 - Phase margin at fast_cold, full mode, 100 pF is 46.3 deg, 1.3 deg above the limit.
 - The eco start-up at slow_cold takes 44.2 us of the 50 us allowed.
 - The full-mode undershoot at 10 pF is 379 mV at slow_hot. No row limits it.

@@ -406,7 +406,8 @@ Three candidates were tried before the bleed fault (signoff sim, one bench at on
 
 - The pass device at half its fingers: lowline at slow_cold had not finished after 11 minutes of
   wall time (lowline takes about 1 minute), so its rerun at every corner would have stretched CI.
-- The pass device at 300 fingers: low_line stayed at 0.0095 % at slow_cold, so no row caught it.
+- The pass device at 300 fingers: low_line stayed within its limit (0.0095 % at slow_cold,
+  0.55 % at slow_hot). Other corners and rows were not run.
 - The reservoir switch's gate on nb_ref: reservoir_switch caught it (2.31 kohm at typical), but
   the model's undershoot moved by only 0.7 mV, because the model treats the reservoir as a
   capacitor and the switch resistance does not reach it.
