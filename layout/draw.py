@@ -1,9 +1,18 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 os.environ.setdefault("KLAYOUT_PATH", KIT)
+
+# The kit's PCell library writes each preprocessed module under one fixed name in the temp folder
+# and deletes it once loaded, so two scripts loading it at once can delete each other's file.
+# Each run therefore loads it through a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="tumra-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library

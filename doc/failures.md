@@ -414,3 +414,19 @@ Three candidates were tried before the bleed fault (signoff sim, one bench at on
 
 The bleed with half its squares moves the model's eco undershoot at typical from 732.8 to 650.0
 mV and is caught by quiescent_eco (10.16 uA against 8 uA at typical), whose bench runs once.
+
+## Layout builds racing in the kit's PCell loader
+
+The CI of 846769c ended with tumra_bias.toml at SIGNOFF FAIL, and the CI of 8df924b also exited 2.
+Here the same runs mostly passed. The CI of 7f4eac9 here failed the same way. tumra_bias's
+faults check gave an error for mirror_wrong_net: the fault's `make layout` stopped with a
+FileNotFoundError for `bondpad_code.py` in the kit's PCell library.
+
+The kit's library preprocesses each PCell module into a file of a fixed name in the temp folder,
+loads it and deletes it. signoff builds the faults' copies in parallel, with TMPDIR=/tmp, so
+two layout scripts can load the library at once, and one deletes the file that the other is
+about to load. The traceback names the kit's own file because the library prints the temp path
+replaced by the module's path. Four layout scripts started together five times failed twice.
+
+layout/draw.py now gives each run a temp folder of its own before it loads the library, and
+removes it at exit. With that, eight rounds of four scripts started together all passed.
