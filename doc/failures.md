@@ -418,8 +418,8 @@ mV and is caught by quiescent_eco (10.16 uA against 8 uA at typical), whose benc
 ## Layout builds racing in the kit's PCell loader
 
 The CI of 846769c ended with tumra_bias.toml at SIGNOFF FAIL, and the CI of 8df924b exited 2
-with no visible cause. Every earlier whole CI run on this machine passed, until the CI of
-7f4eac9 here failed the same way. tumra_bias's
+with no visible cause. On this machine tumra_bias.toml had passed in every whole CI run, until
+the CI of 7f4eac9 failed the same way. tumra_bias's
 faults check gave an error for mirror_wrong_net: the fault's `make layout` stopped with a
 FileNotFoundError for `bondpad_code.py` in the kit's PCell library.
 
