@@ -151,7 +151,8 @@ class ErrorAmplifier:
         return self.admittance
 
     def lag(self, gate):
-        """Time to 63 % of the settled output current after a 1 ns step of LAG_STEP error, down and up.
+        """Time to 63 % of the settled output current after two 1 ns error steps: 0 to +LAG_STEP (pull-down),
+        then +LAG_STEP to -LAG_STEP (pull-up, starting from the pull-down cap).
 
         The small-signal bandwidth at idle says little here, since the LCMFB speeds the amplifier up as its current grows.
         """

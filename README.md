@@ -95,11 +95,11 @@ the amplifier's project rows at 1.5 V, ss, -40 C and at ss, -40 C with bcs passi
 
 | Cell | File | Ports | Function |
 |---|---|---|---|
-| tumra_bias | spice/tumra_bias.spice | vin vss eco nb_ref nb_ea pb_ea mode_eco mode_full | Weak-inversion beta multiplier with rhigh and a start-up leg, mode-switched mirror legs (IB 0.1 uA eco, 1.5 uA full at typical), two inverters buffering eco (drawn, `layout/tumra_bias.py`) |
+| tumra_bias | spice/tumra_bias.spice | vin vss eco nb_ref nb_ea pb_ea mode_eco mode_full | Weak-inversion beta multiplier with rhigh and a start-up leg, mode-switched mirror legs (designed for IB of 0.1 uA eco, 1.5 uA full at typical), two inverters buffering eco (drawn, `layout/tumra_bias.py`) |
 | tumra_refbuf | spice/tumra_refbuf.spice | vin vss vref fb_ref nb_ref mode_full vrb | 5T OTA in unity gain, tail 4 IB (6 IB in full mode), idles with no DC output current; reservoir at vrb of 4.4 pF hv NMOS gate plus 64 pF cmim switched in by mode_full |
-| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a 25 uA shunt at vfb with its own level shifter, series limiters on both output devices referenced to vrb across rppd (drawn, `layout/tumra_ea.py`) |
+| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a shunt at vfb designed for about 25 uA with its own level shifter, series limiters on both output devices referenced to vrb across rppd (drawn, `layout/tumra_ea.py`) |
 | tumra_pass | spice/tumra_pass.spice | vin gate vout | sg13_hv_pmos 3.6 mm / 0.45 um in 360 fingers |
-| tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 3.2 uA at 1.2 V typical |
+| tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 3.19 uA at 1.2 V at typical (schematic, the model bench's bleed sweep in the CI run of b1b5b84) |
 | tumra_core | spice/tumra.spice | vin vss vref eco vout vfb vrb vrb_ea fb_ref vin_bias | The five blocks and the wire loads between them, with both loops and the bias supply brought out for benches |
 | tumra | spice/tumra.spice | vin vss vref eco vout | tumra_core with its loops closed |
 

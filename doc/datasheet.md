@@ -3,12 +3,13 @@
 TUMRA is an output-capacitorless low-dropout regulator for IHP SG13G2. It steps a 1.6 to 2.5 V
 rail down to 1.2 V for a noisy analog or RF domain and needs only the 10 to 100 pF that the
 domain already has on its supply. The static eco pin trades load range for quiescent current:
-eco mode serves up to 3 mA at about 7 uA of quiescent current, and full mode serves up to 30 mA
-at about 59 uA. The error amplifier is a class-AB current-mode transconductance amplifier with
+eco mode serves up to 3 mA at 7.00 uA of quiescent current, and full mode serves up to 30 mA
+at 58.6 uA (typical, transistors with the drawn cells extracted, CI run of aa981a6). The error amplifier is a class-AB current-mode transconductance amplifier with
 triode-MOS local common-mode feedback, so its output current grows super-linearly with the error.
-It idles at a few microamps and still slews the pass gate at its 40 to 45 uA cap within a few
-nanoseconds. The loop runs at unity gain and has no compensation capacitor. A reservoir on the
-buffered reference (68 pF in full mode, 4.4 pF in eco) holds the amplifier's reference input
+It idles at a few microamps and still slews the pass gate at its output-current cap, designed
+for 40 to 45 uA, within a few nanoseconds (36.6 to 48.6 uA and 1.1 to 4.0 ns over the corners in
+the same run). The loop runs at unity gain and has no compensation capacitor. A reservoir on the
+buffered reference (designed as 68 pF in full mode and 4.4 pF in eco) holds the amplifier's reference input
 while it draws its step current, and gives the output a soft start.
 
 ## Block diagram
@@ -120,7 +121,8 @@ input vrb) carry the pass device's Cgs, Cgd and Cds as functions of the gate lev
 wire capacitance, the amplifier's output capacitance and the reservoir. The amplifier's output
 current, its vfb pin current (which includes the shunt) and its vrb pin current are DC tables
 against error and gate level, followed by a first-order lag of the pull-down or pull-up time
-constant, read from a 150 mV error step on the extracted amplifier. The pass device's current is
+constant. The lags are read from error steps on the extracted amplifier, 0 to 150 mV for the
+pull-down and 150 to -150 mV for the pull-up. The pass device's current is
 a DC table against gate and output, and the bleed's and the buffer's currents are DC curves.
 The same blocks' AC admittances at the full-load operating point give the loop gain, PSRR and
 the noise transfer, and their .noise runs give the noise currents at their pins.

@@ -379,8 +379,9 @@ parameters were wrong.
   which stays between 0.60 and 1.71 pF.
 - The amplifier's lag was taken from the small-signal transconductance, which falls 3 dB near
   14 MHz at idle (11 ns). The LCMFB speeds the amplifier up as its current grows, so the lag
-  that matters is the large-signal one. It now comes from a 150 mV error step on the extracted
-  amplifier, 2.4 ns for the pull-down and 3.6 ns for the pull-up at typical.
+  that matters is the large-signal one. It now comes from error steps on the extracted
+  amplifier (0 to 150 mV for the pull-down, 150 to -150 mV for the pull-up), 2.4 ns and 3.6 ns
+  at typical.
 
 The vfb pin also read -1.6 pF at 1 MHz, a lagging conductance of the input devices and the
 shunt rather than a capacitance. The DC table carries that current, so the pin capacitances are
