@@ -176,6 +176,8 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags | tumra_ea with the bias and the buffer, gate held by a source, vfb at vrb minus an error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways; lag from 100 mV of error to 63 % of the settled output current |
 | ea_alone | as ea_step | the same with the undrawn buffer replaced by its reservoir fed through 10 kohm, for the amplifier's own configuration |
 | bias_alone | settle_us | tumra_bias alone with its consumers, sink current within 5 % from a 10 us ramp |
+| limit_loop | pm_deg | command bench (`python -m measure.loops limit`, deck `benches/inner_loops.sp`): a copy of the simulated tumra_ea with xmconvinm's gate moved off conv, and Middlebrook double injection there, in the whole regulator at bleed-only load. Full mode is the limiter reference's working loop (vrb_slow forced across rppd). In eco mode xswconv leaves the rppd open, and the loop is measured as it stands, on leakage |
+| replica_loop | pm_deg | the same at xmrrep's gate (rgate to rep_top), the LCMFB triodes left on rgate, both modes |
 | model | undershoot_model_mv, undershoot_transistor_mv, undershoot_error_pct (a magnitude), psrr_10k_db, offset, regulation, noise, eco undershoot | command bench (`python -m model`): DC, AC, .noise and step runs of each block at the run's corner (`model/decks/`), the loop's equations in `model/loop.py`, and the loadstep deck itself stopped 10 us after the edge |
 | model_families (datasheet/tumra.toml) | undershoot against load, edge, load capacitance and mode | the model at typical, and the loadstep deck at 10 and 100 pF in both modes for comparison |
 
