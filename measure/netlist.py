@@ -56,9 +56,9 @@ class Subcircuit:
                 found.add(token.lower())
         return found
 
-    def text(self, name=None, ports=None):
-        header = " ".join([".subckt", name or self.name] + (ports or self.ports) + self.extras)
-        return "\n".join([header] + self.body + [f".ends {name or self.name}"]) + "\n"
+    def text(self):
+        header = " ".join([".subckt", self.name] + self.ports + self.extras)
+        return "\n".join([header] + self.body + [f".ends {self.name}"]) + "\n"
 
 
 def subcircuit(text, name):
