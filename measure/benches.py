@@ -81,6 +81,30 @@ def loadstep(plot):
     }
 
 
+# PLATEAU
+# load held from 61 to 101 us, released by 102 us, run ends at 132 us (plateau.sp)
+PLATEAU_STEP = 60e-6
+PLATEAU_ENDS = {"loaded": 101e-6, "released": 132e-6}
+PLATEAU_WINDOW = 20e-6
+
+
+def plateau(plot):
+    time, vout = plot["time"], plot["v(vout)"]
+    _regulating(figures.average(time, vout, PLATEAU_STEP - 10e-6, PLATEAU_STEP), "before the step")
+    results = {}
+    ripples, means = [], []
+    for name, end in PLATEAU_ENDS.items():
+        ripple = figures.peak_to_peak(time, vout, end - PLATEAU_WINDOW, end)
+        mean = figures.average(time, vout, end - PLATEAU_WINDOW, end) - TARGET
+        results[f"{name}_ripple_mv"] = ripple * 1e3
+        results[f"{name}_mean_mv"] = mean * 1e3
+        ripples.append(ripple)
+        means.append(mean)
+    results["ripple_mv"] = figures.worst_high(ripples) * 1e3
+    results["mean_mv"] = figures.farthest_from_zero(means) * 1e3
+    return results
+
+
 # QUIESCENT
 def quiescent(plot):
     time = plot["time"]
@@ -201,6 +225,7 @@ def reservoir_switch(plot):
 TRANSIENT = {
     "function": ("function.raw", function),
     "loadstep": ("loadstep.raw", loadstep),
+    "plateau": ("plateau.raw", plateau),
     "quiescent": ("quiescent.raw", quiescent),
     "lowline": ("lowline.raw", lowline),
     "linestep": ("linestep.raw", linestep),

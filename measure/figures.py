@@ -100,6 +100,13 @@ def worst_low(values):
     return min(values)
 
 
+def farthest_from_zero(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise FigureError("nothing to pick from")
+    return max(values, key=abs)
+
+
 def loop_gain(voltage_run, current_run):
     """Return ratio from a double injection at one break (Middlebrook).
 

@@ -216,3 +216,62 @@ def test_bias_alone_dead_bias_fails(run_folder):
     simulate("bias_alone_dead.sp", run_folder)
     with pytest.raises(figures.FigureError, match="no current"):
         benches.measure("bias_alone")
+
+
+# PLATEAU
+
+def test_plateau_loaded_worse(run_folder):
+    simulate("plateau_loaded_worse.sp", run_folder)
+    results = benches.measure("plateau")
+    assert results["loaded_ripple_mv"] == pytest.approx(300.0, abs=0.5)
+    assert results["loaded_mean_mv"] == pytest.approx(-110.0, abs=0.5)
+    assert results["released_ripple_mv"] == pytest.approx(10.0, abs=0.1)
+    assert results["released_mean_mv"] == pytest.approx(15.0, abs=0.1)
+    assert results["ripple_mv"] == pytest.approx(300.0, abs=0.5)
+    assert results["mean_mv"] == pytest.approx(-110.0, abs=0.5)
+
+
+def test_plateau_released_worse(run_folder):
+    simulate("plateau_released_worse.sp", run_folder)
+    results = benches.measure("plateau")
+    assert results["loaded_ripple_mv"] == pytest.approx(8.0, abs=0.1)
+    assert results["loaded_mean_mv"] == pytest.approx(-20.0, abs=0.1)
+    assert results["released_ripple_mv"] == pytest.approx(40.0, abs=0.1)
+    assert results["released_mean_mv"] == pytest.approx(50.0, abs=0.1)
+    assert results["ripple_mv"] == pytest.approx(40.0, abs=0.1)
+    assert results["mean_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_farthest_from_zero_keeps_sign_both_orders():
+    assert figures.farthest_from_zero([0.03, -0.07]) == -0.07
+    assert figures.farthest_from_zero([-0.07, 0.03]) == -0.07
+    assert figures.farthest_from_zero([-0.03, 0.07]) == 0.07
+    assert figures.farthest_from_zero([0.07, -0.03]) == 0.07
+
+
+def test_plateau_without_regulation_before_step_fails(run_folder):
+    simulate("plateau_not_started.sp", run_folder)
+    with pytest.raises(figures.FigureError, match="not regulating"):
+        benches.measure("plateau")
+
+
+def test_plateau_short_run_fails(run_folder):
+    simulate("plateau_short_run.sp", run_folder)
+    with pytest.raises(figures.FigureError, match="outside"):
+        benches.measure("plateau")
+
+
+def test_plateau_truncated_raw_fails(run_folder):
+    simulate("plateau_loaded_worse.sp", run_folder)
+    path = run_folder / "plateau.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(raw.RawError, match="truncated"):
+        benches.measure("plateau")
+
+
+def test_plateau_missing_raw_fails(run_folder):
+    with pytest.raises(raw.RawError, match="cannot read"):
+        benches.measure("plateau")
+    result = subprocess.run(["python3", "-m", "measure", "plateau"], capture_output=True, text=True,
+                            cwd=ROOT, env=dict(os.environ))
+    assert result.returncode == 1
