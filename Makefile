@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
 
-.PHONY: all sim test check signoff pending crossings venv clean layout rules pictures plots
+.PHONY: all sim test check signoff pending crossings plateau-grid venv clean layout rules pictures plots
 
 all: check
 
@@ -102,6 +102,30 @@ crossings: layout
 	  done; } > runs/crossings.txt; \
 	cat runs/crossings.txt; \
 	if grep -qE 'not measured|exited with|ERROR' runs/crossings.txt; then echo "a crossing run gave no figure"; exit 1; fi
+
+# load plateaus over every level, edge and load, outside CI; the log is committed
+PLATEAU_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+PLATEAU_FULL := 1m,3m,6m,10m,14m,20m,30m
+PLATEAU_ECO := 0.3m,1m,3m
+PLATEAU_JOBS := 2
+plateau-grid: layout
+	@mkdir -p runs
+	@{ echo "# Written by make plateau-grid on $$(git describe --always --dirty): signoff sim of bench plateau on signoff/tumra.toml at $(PLATEAU_CORNERS), full mode to $(PLATEAU_FULL) A, eco to $(PLATEAU_ECO) A, fast = 0 (1 us edges) and 1 (30 mA/us), 10, 47 and 100 pF."; \
+	  for corner in $(PLATEAU_CORNERS); do \
+	    for mode in 0:$(PLATEAU_FULL) 1:$(PLATEAU_ECO); do \
+	      eco=$${mode%%:*}; levels=$${mode#*:}; \
+	      echo "## plateau at $$corner, eco = $$eco"; \
+	      $(SIGNOFF) sim signoff/tumra.toml plateau --corner $$corner -j $(PLATEAU_JOBS) --out build/signoff/plateau_grid \
+	        --at eco=$$eco --at fast=0,1 --at level=$$levels --at cload=10p,47p,100p > build/plateau_grid.log 2>&1; \
+	      echo "exit status $$? (1 where a row is missed)"; \
+	      grep -vE '^(Not a sign-off|row plateau_(ripple|mean)_(fast|eco),)' build/plateau_grid.log; \
+	      cases=$$(( ($$(echo $$levels | tr -cd , | wc -c) + 1) * 6 )); \
+	      measured=$$(grep -E '^plateau .* ripple_mv=[-+.0-9]' build/plateau_grid.log | grep -cE ' mean_mv=[-+.0-9]'); \
+	      [ $$measured -eq $$cases ] || echo "NO FIGURE: $$((cases - measured)) of $$cases cases at $$corner, eco = $$eco"; \
+	    done; \
+	  done; } > runs/plateau_grid.txt; \
+	cat runs/plateau_grid.txt; \
+	if grep -q '^NO FIGURE' runs/plateau_grid.txt; then echo "a plateau case gave no figure"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -91,6 +91,23 @@ measurement, which the kit's deck misses). Crossings outside CI are in `runs/cro
 the amplifier's project rows at 1.5 V, ss, -40 C and at ss, -40 C with bcs passives, which
 `signoff/pending` lists, and the eco undershoot stretch row.
 
+The plateau rows (project) came after that run. `signoff sim` of the plateau bench at every corner
+(the bench as committed in ef26f4b) gives these worst figures, each over the row's levels and
+loads.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| plateau_ripple (1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | < 0.001 | 340.8 | < 0.001 | < 0.001 | < 0.001 | missed at slow_cold |
+| plateau_mean | -40 to 40 mV | -8.5 | -120.1 | -12.9 | 6.2 | 6.3 | missed at slow_cold |
+| plateau_ripple_fast (30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | < 0.001 | 347.3 | < 0.001 | < 0.001 | < 0.001 | missed at slow_cold |
+| plateau_mean_fast | -40 to 40 mV | -7.2 | -118.0 | -11.3 | 6.2 | 6.3 | missed at slow_cold |
+| plateau_ripple_eco (1 us edges, 1 mA, 100 pF) | at most 24 mV | 6.3 | 11.9 | 37.7 | 4.2 | 1.8 | missed at slow_hot |
+| plateau_mean_eco | -40 to 40 mV | -4.1 | -4.7 | -11.6 | 3.9 | -2.9 | met |
+
+Wherever the ripple is missed at slow_cold, vout still limit-cycles at the end of the loaded
+plateau and settles after the release (under 0.07 mV). The eco miss at slow_hot is a slow
+recovery after the release, not a limit cycle. The missed rows stand in `signoff/pending`.
+
 ## Blocks
 
 | Cell | File | Ports | Function |
@@ -150,6 +167,14 @@ at 1.5 V, fast and hot at low supply, transistors against passives) outside CI a
 model's load-step families (`datasheet/tumra.toml`) at typical, one simulation at a time, and
 redraws the datasheet plots in `doc/` (about 20 minutes on one core).
 
+`make plateau-grid` runs the plateau bench outside CI over every corner, from bleed-only load to 1,
+3, 6, 10, 14, 20 and 30 mA in full mode and 0.3, 1 and 3 mA in eco, each with 1 us and 30 mA/us
+edges, into 10, 47 and 100 pF, and writes every case's figures to `runs/plateau_grid.txt`, failures
+included. A case that gives no figure is marked there and makes the target fail once all have run.
+It runs 300 simulations, two at a time (PLATEAU_JOBS). A settled case takes 10 to 45 s of one core
+and an oscillating one 5.5 to 8 minutes. The whole grid has not been run yet. The committed file
+holds a check of the target at typical with 3 mA (full) and 1 mA (eco), as its first line says.
+
 ## Benches
 
 Plain ngspice decks in `benches/`, one per bench named in the configurations of `signoff/`. Each
@@ -170,6 +195,7 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | dcerror | high_mv, low_mv | DC load sweep from the operating point, 31 points, with a 100 us transient fallback where Newton's method fails |
 | startup | settle_us, peak_v | 10 us vin ramp with vref already at 1.2 V, no load |
 | bias_startup | settle_us | bias supply current within 5 % of its settled value, 10 us ramp |
+| plateau | ripple_mv, mean_mv, and each for the loaded_ and released_ plateau | a step from bleed-only load to {level} at 61 us (1 us edges, or 30 mA/us with {fast} = 1), held 40 us, released, then bleed-only load to 132 us; peak-to-peak and mean of vout - 1.2 V in the last 20 us of each plateau, the worst of the two |
 | quiescent | eco_ua, full_ua | input current with no load, mean over 250 to 300 us of a transient |
 | leakage | leak_ua, bleed_ua, bleed_ratio | pass device off with 1.3 V across it, bleed at 1.2 V |
 | reservoir_switch | switch_kohm | on resistance of the reservoir's switch in full mode, 10 uA into the switched plate, operating point |
