@@ -1,5 +1,8 @@
-* TUMRA error amplifier with its bias only, error steps and ramps into a held gate
+* TUMRA error amplifier with its bias only, driving the pass device, error steps and ramps
 .include spice/tumra.spice
+* the amplifier's next stage, simulated as schematics
+.include spice/tumra_pass.spice
+.include spice/tumra_bleed.spice
 .param eco=0
 .param gate_drop=0.6
 

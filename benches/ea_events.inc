@@ -1,24 +1,39 @@
 * ERROR
-* vfb = vrb - error, so the error is held exactly while M4 pulls vrb down.
-* Each event holds 200 ns and the next starts 4 us later (measure/amplifier.py).
-verror 0 errbase pwl(0 0
-+ 60u 0 60.001u 0.1 60.201u 0.1 60.202u 0
-+ 64u 0 64.001u 0.15 64.201u 0.15 64.202u 0
-+ 68u 0 68.001u 0.4 68.201u 0.4 68.202u 0
-+ 72u 0 72.005u 0.15 72.205u 0.15 72.206u 0
-+ 76u 0 76.001u -0.1 76.201u -0.1 76.202u 0
-+ 80u 0 80.001u -0.15 80.201u -0.15 80.202u 0
-+ 84u 0 84.001u -0.4 84.201u -0.4 84.202u 0
-+ 88u 0 88.005u -0.15 88.205u -0.15 88.206u 0)
-efeedback vfb errbase vrb 0 1
+* vfb comes through 20 ohm, the reactance of the output's 100 pF at 80 MHz, where the lags sit.
+* vfb draws over a milliamp when it rises 400 mV, so a larger resistance would not hold the error.
+* Each level lies a few mV past its intended error (measure/amplifier.py) to make up that drop
+* and the sag of vrb during the event.
+vfeedback feedback 0 pwl(0 0 10u 1.2)
+verror feedback feedsource pwl(0 0
++ 60u 0 60.001u 0.102 60.015u 0.102 60.025u 0.102 60.031u 0.102 60.032u 0
++ 64u 0 64.001u 0.155 64.015u 0.155 64.025u 0.155 64.031u 0.155 64.032u 0
++ 68u 0 68.001u 0.41 68.015u 0.41 68.025u 0.41 68.031u 0.41 68.032u 0
++ 72u 0 72.005u 0.155 72.015u 0.155 72.025u 0.155 72.035u 0.155 72.036u 0
++ 76u 0 76.001u -0.106 76.015u -0.106 76.025u -0.106 76.031u -0.106 76.032u 0
++ 80u 0 80.001u -0.159 80.015u -0.159 80.025u -0.159 80.031u -0.159 80.032u 0
++ 84u 0 84.001u -0.434 84.015u -0.434 84.025u -0.434 84.031u -0.434 84.032u 0
++ 88u 0 88.005u -0.159 88.015u -0.159 88.025u -0.159 88.035u -0.159 88.036u 0
+rfeedback feedsource vfb 20
 
-* GATE
-* held by a source, since a resistance would add its own time constant
-vgate gate 0 pwl(0 0 10u '(1 - gate_drop/vdd)*vdd')
+* GATE AND PASS DEVICE
+* Events hold for 30 ns only, because 40 to 55 uA into the pass gate's 6 pF moves it 0.2 to
+* 0.3 V in that time, and the output devices must stay in their normal region.
+vsense gate pass_gate 0
+xpass vin pass_gate vout tumra_pass
+* idle level through 150 kohm, about 1 us on the gate, restored well before the next event
+vhold holdlevel 0 pwl(0 0 10u '(1 - gate_drop/vdd)*vdd')
+rhold holdlevel pass_gate 150k
+
+* OUTPUT
+vload loadlevel 0 pwl(0 0 10u 1.2)
+rload loadlevel vout 10
+xbleed vout 0 tumra_bleed
 
 xdut vin 0 vrb vfb nb_ea pb_ea mode_eco mode_full gate tumra_ea
 
 * WIRE LOADS
+xwgate pass_gate 0 cparasitic c=60f
+xwvout vout 0 cparasitic c=60f
 xwvfb vfb 0 cparasitic c=30f
 xwvrb vrb 0 cparasitic c=20f
 xwnbref nb_ref 0 cparasitic c=15f
@@ -28,8 +43,9 @@ xwmodeeco mode_eco 0 cparasitic c=10f
 xwmodefull mode_full 0 cparasitic c=10f
 
 .control
-save v(vrb) v(vfb) i(vgate)
-* steps of at most 20 ns; at most 1 ns gave figures within 0.5 % at typical
+save v(vrb) v(vfb) v(gate) i(vsense)
+* Steps of at most 20 ns, with the settled window's ends as points of verror. At most 1 ns
+* gave figures within 0.5 % at typical, the gate travel within 2 %.
 tran 1n 92u 0 20n
-write ea_step.raw v(vrb) v(vfb) i(vgate)
+write ea_step.raw v(vrb) v(vfb) v(gate) i(vsense)
 .endc

@@ -1,4 +1,4 @@
-* TUMRA error amplifier alone, error steps and ramps into a held gate
+* TUMRA error amplifier driving the pass device, error steps and ramps
 .include spice/tumra.spice
 .param eco=0
 .param gate_drop=0.6

@@ -1,7 +1,7 @@
 from . import figures
 
 # EVENTS
-# error steps and ramps of ea_step.sp: (figure, start, held error, edge), error = vrb - vfb
+# error steps and ramps of ea_events.inc: (figure, start, intended error, edge), error = vrb - vfb
 EVENTS = (
     ("i100_down", 60e-6, 0.10, 1e-9),
     ("step_down", 64e-6, 0.15, 1e-9),
@@ -14,8 +14,10 @@ EVENTS = (
 )
 LAG_ERROR = 0.10
 IDLE_WINDOW = (-60e-9, -10e-9)
-SETTLED_WINDOW = (30e-9, 60e-9)
+SETTLED_WINDOW = (15e-9, 25e-9)
 FRACTION = 0.63
+# held error as a share of its intended level
+HELD_TOLERANCE = 0.05
 
 
 def _crossing(time, values, level, start, stop):
@@ -47,7 +49,7 @@ def response(time, error, current, start, held, edge):
     driven = [sign * value for value in error]
     pulled = [sign * value for value in current]
     reached = figures.average(time, driven, start + edge + 5e-9, start + SETTLED_WINDOW[1])
-    if abs(reached - abs(held)) > 0.01:
+    if abs(reached - abs(held)) > HELD_TOLERANCE * abs(held):
         raise figures.FigureError(f"the error at {start:g} s holds {reached * 1e3:.1f} mV, not {abs(held) * 1e3:.0f} mV")
     idle = figures.average(time, pulled, start + IDLE_WINDOW[0], start + IDLE_WINDOW[1])
     settled = figures.average(time, pulled, start + SETTLED_WINDOW[0], start + SETTLED_WINDOW[1])
@@ -62,14 +64,23 @@ def response(time, error, current, start, held, edge):
     return change, lag
 
 
+def gate_travel(time, gate, start):
+    """Largest move of the gate from its idle level up to the end of the settled window."""
+    idle = figures.average(time, gate, start + IDLE_WINDOW[0], start + IDLE_WINDOW[1])
+    return figures.deviation(time, gate, idle, start, start + SETTLED_WINDOW[1])
+
+
 def ea_step(plot):
     time = plot["time"]
     error = [reference - feedback for reference, feedback in zip(plot["v(vrb)"], plot["v(vfb)"])]
-    # the gate source's current is negative while the amplifier sinks from the gate
-    current = [-value for value in plot["i(vgate)"]]
+    gate = plot["v(gate)"]
+    # vsense runs from the amplifier's pin to the pass gate, so a sinking amplifier reads negative
+    current = [-value for value in plot["i(vsense)"]]
     results = {}
+    travels = []
     for name, start, held, edge in EVENTS:
         change, lag = response(time, error, current, start, held, edge)
+        travels.append(gate_travel(time, gate, start))
         direction = name.rsplit("_", 1)[1]
         if name.startswith("i100"):
             results[f"i100_{direction}_ua"] = change * 1e6
@@ -84,4 +95,5 @@ def ea_step(plot):
         cap = results[f"cap_{direction}_ua"]
         for level in ("i100", "i150"):
             results[f"{level}_{direction}_pct"] = 100.0 * results[f"{level}_{direction}_ua"] / cap
+    results["gate_travel_mv"] = figures.worst_high(travels) * 1e3
     return results

@@ -3,8 +3,24 @@ import pytest
 from measure import amplifier, benches, figures, raw
 from test_measure import run_folder, simulate  # noqa: F401
 
+
+# KNOWN CASE
+
+def _known(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    return raw.read_one(str(run_folder / "ea_step.raw"))
+
+
+def _flipped(run_folder, vector, scale):
+    plot = _known(run_folder)
+    index = plot.names.index(vector)
+    plot.columns[index] = [scale * value for value in plot.columns[index]]
+    return plot
+
+
 # KNOWN ANSWERS
 # error crosses 100 mV at 0.667 ns into a 150 mV step and at 3.333 ns into a ramp
+# the gate moves at most 150 mV, on the 400 mV pull-down
 
 
 def test_known_currents(run_folder):
@@ -29,18 +45,26 @@ def test_known_lags(run_folder):
     assert results["ramp_lag_up_ns"] == pytest.approx(6.15 - 3.3333, abs=0.05)
 
 
+def test_known_gate_travel(run_folder):
+    simulate("ea_step_known.sp", run_folder)
+    results = benches.measure("ea_step")
+    assert results["gate_travel_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_gate_travel_worst_when_later(run_folder):
+    # the pull-up events' travel raised by half, so the 120 mV one becomes the largest
+    plot = _known(run_folder)
+    gate = plot.columns[plot.names.index("v(gate)")]
+    for index, moment in enumerate(plot["time"]):
+        if moment > 75e-6:
+            gate[index] = 1.2 + 1.5 * (gate[index] - 1.2)
+    assert amplifier.ea_step(plot)["gate_travel_mv"] == pytest.approx(180.0, abs=0.5)
+
+
 # WRONG RESPONSES
 
-def _flipped(run_folder, vector, scale):
-    simulate("ea_step_known.sp", run_folder)
-    plot = raw.read_one(str(run_folder / "ea_step.raw"))
-    index = plot.names.index(vector)
-    plot.columns[index] = [scale * value for value in plot.columns[index]]
-    return plot
-
-
 def test_current_of_wrong_sign_fails(run_folder):
-    plot = _flipped(run_folder, "i(vgate)", -1.0)
+    plot = _flipped(run_folder, "i(vsense)", -1.0)
     with pytest.raises(figures.FigureError, match="wrong way"):
         amplifier.ea_step(plot)
 
@@ -49,6 +73,27 @@ def test_error_not_held_fails(run_folder):
     plot = _flipped(run_folder, "v(vfb)", 0.9)
     with pytest.raises(figures.FigureError, match="not"):
         amplifier.ea_step(plot)
+
+
+def _short_of_held(run_folder, shortfall):
+    """The 100 mV pull-down step held shortfall volts short of its level."""
+    plot = _known(run_folder)
+    feedback = plot.columns[plot.names.index("v(vfb)")]
+    for index, moment in enumerate(plot["time"]):
+        if 60.005e-6 <= moment <= 60.031e-6:
+            feedback[index] += shortfall
+    return plot
+
+
+def test_error_six_percent_short_fails(run_folder):
+    plot = _short_of_held(run_folder, 0.006)
+    with pytest.raises(figures.FigureError, match="holds 94.0 mV, not 100 mV"):
+        amplifier.ea_step(plot)
+
+
+def test_error_four_percent_short_passes(run_folder):
+    plot = _short_of_held(run_folder, 0.004)
+    assert amplifier.ea_step(plot)["i100_down_ua"] == pytest.approx(10.0, abs=0.05)
 
 
 def test_lag_needs_a_response():
@@ -70,6 +115,13 @@ def test_truncated_raw_fails(run_folder):
     path.write_bytes(path.read_bytes()[:-64])
     with pytest.raises(raw.RawError, match="truncated"):
         benches.measure("ea_step")
+
+
+def test_missing_gate_fails(run_folder):
+    plot = _known(run_folder)
+    plot.names[plot.names.index("v(gate)")] = "v(other)"
+    with pytest.raises(raw.RawError, match="no vector v\\(gate\\)"):
+        amplifier.ea_step(plot)
 
 
 def test_garbled_raw_fails(run_folder):
