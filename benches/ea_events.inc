@@ -16,8 +16,8 @@ verror feedback feedsource pwl(0 0
 rfeedback feedsource vfb 20
 
 * GATE AND PASS DEVICE
-* Events hold for 30 ns only, because 40 to 55 uA into the pass gate's 6 pF moves it 0.2 to
-* 0.3 V in that time, and the output devices must stay in their normal region.
+* Events hold for 30 ns only, because 40 to 60 uA into the pass gate's 6 pF moves it 0.2 to
+* 0.35 V in that time, and the output devices must stay in their normal region.
 vsense gate pass_gate 0
 xpass vin pass_gate vout tumra_pass
 * idle level through 150 kohm, about 1 us on the gate, restored well before the next event
@@ -29,6 +29,7 @@ vload loadlevel 0 pwl(0 0 10u 1.2)
 rload loadlevel vout 10
 xbleed vout 0 tumra_bleed
 
+* AMPLIFIER
 xdut vin 0 vrb vfb nb_ea pb_ea mode_eco mode_full gate tumra_ea
 
 * WIRE LOADS
