@@ -5,14 +5,14 @@
 * and the sag of vrb during the event.
 vfeedback feedback 0 pwl(0 0 10u 1.2)
 verror feedback feedsource pwl(0 0
-+ 60u 0 60.001u 0.102 60.015u 0.102 60.025u 0.102 60.031u 0.102 60.032u 0
-+ 64u 0 64.001u 0.155 64.015u 0.155 64.025u 0.155 64.031u 0.155 64.032u 0
-+ 68u 0 68.001u 0.41 68.015u 0.41 68.025u 0.41 68.031u 0.41 68.032u 0
-+ 72u 0 72.005u 0.155 72.015u 0.155 72.025u 0.155 72.035u 0.155 72.036u 0
-+ 76u 0 76.001u -0.106 76.015u -0.106 76.025u -0.106 76.031u -0.106 76.032u 0
-+ 80u 0 80.001u -0.159 80.015u -0.159 80.025u -0.159 80.031u -0.159 80.032u 0
-+ 84u 0 84.001u -0.434 84.015u -0.434 84.025u -0.434 84.031u -0.434 84.032u 0
-+ 88u 0 88.005u -0.159 88.015u -0.159 88.025u -0.159 88.035u -0.159 88.036u 0
++ 40u 0 40.001u 0.102 40.015u 0.102 40.025u 0.102 40.031u 0.102 40.032u 0
++ 44u 0 44.001u 0.155 44.015u 0.155 44.025u 0.155 44.031u 0.155 44.032u 0
++ 48u 0 48.001u 0.41 48.015u 0.41 48.025u 0.41 48.031u 0.41 48.032u 0
++ 52u 0 52.005u 0.155 52.015u 0.155 52.025u 0.155 52.035u 0.155 52.036u 0
++ 56u 0 56.001u -0.106 56.015u -0.106 56.025u -0.106 56.031u -0.106 56.032u 0
++ 60u 0 60.001u -0.159 60.015u -0.159 60.025u -0.159 60.031u -0.159 60.032u 0
++ 64u 0 64.001u -0.434 64.015u -0.434 64.025u -0.434 64.031u -0.434 64.032u 0
++ 68u 0 68.005u -0.159 68.015u -0.159 68.025u -0.159 68.035u -0.159 68.036u 0
 rfeedback feedsource vfb 20
 
 * GATE AND PASS DEVICE
@@ -47,6 +47,6 @@ xwmodefull mode_full 0 cparasitic c=10f
 save v(vrb) v(vfb) v(gate) i(vsense)
 * Steps of at most 20 ns, with the settled window's ends as points of verror. At most 1 ns
 * gave figures within 0.5 % at typical, the gate travel within 2 %.
-tran 1n 92u 0 20n
+tran 1n 72u 0 20n
 write ea_step.raw v(vrb) v(vfb) v(gate) i(vsense)
 .endc

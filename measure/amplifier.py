@@ -3,14 +3,14 @@ from . import figures
 # EVENTS
 # error steps and ramps of ea_events.inc: (figure, start, intended error, edge), error = vrb - vfb
 EVENTS = (
-    ("i100_down", 60e-6, 0.10, 1e-9),
-    ("step_down", 64e-6, 0.15, 1e-9),
-    ("cap_down", 68e-6, 0.40, 1e-9),
-    ("ramp_down", 72e-6, 0.15, 5e-9),
-    ("i100_up", 76e-6, -0.10, 1e-9),
-    ("step_up", 80e-6, -0.15, 1e-9),
-    ("cap_up", 84e-6, -0.40, 1e-9),
-    ("ramp_up", 88e-6, -0.15, 5e-9),
+    ("i100_down", 40e-6, 0.10, 1e-9),
+    ("step_down", 44e-6, 0.15, 1e-9),
+    ("cap_down", 48e-6, 0.40, 1e-9),
+    ("ramp_down", 52e-6, 0.15, 5e-9),
+    ("i100_up", 56e-6, -0.10, 1e-9),
+    ("step_up", 60e-6, -0.15, 1e-9),
+    ("cap_up", 64e-6, -0.40, 1e-9),
+    ("ramp_up", 68e-6, -0.15, 5e-9),
 )
 LAG_ERROR = 0.10
 IDLE_WINDOW = (-60e-9, -10e-9)

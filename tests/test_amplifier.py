@@ -56,7 +56,7 @@ def test_gate_travel_worst_when_later(run_folder):
     plot = _known(run_folder)
     gate = plot.columns[plot.names.index("v(gate)")]
     for index, moment in enumerate(plot["time"]):
-        if moment > 75e-6:
+        if moment > 55e-6:
             gate[index] = 1.2 + 1.5 * (gate[index] - 1.2)
     assert amplifier.ea_step(plot)["gate_travel_mv"] == pytest.approx(180.0, abs=0.5)
 
@@ -80,7 +80,7 @@ def _short_of_held(run_folder, shortfall):
     plot = _known(run_folder)
     feedback = plot.columns[plot.names.index("v(vfb)")]
     for index, moment in enumerate(plot["time"]):
-        if 60.005e-6 <= moment <= 60.031e-6:
+        if 40.005e-6 <= moment <= 40.031e-6:
             feedback[index] += shortfall
     return plot
 
