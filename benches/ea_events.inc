@@ -46,7 +46,7 @@ xwmodefull mode_full 0 cparasitic c=10f
 .control
 save v(vrb) v(vfb) v(gate) i(vsense)
 * Steps of at most 20 ns, with the settled window's ends as points of verror. At most 1 ns
-* gave figures within 0.5 % at typical, the gate travel within 2 %.
+* gave figures within 0.5 % at typical.
 tran 1n 72u 0 20n
 write ea_step.raw v(vrb) v(vfb) v(gate) i(vsense)
 .endc

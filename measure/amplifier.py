@@ -64,10 +64,22 @@ def response(time, error, current, start, held, edge):
     return change, lag
 
 
+def _value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise figures.FigureError(f"{moment:g} s lies after the run")
+
+
 def gate_travel(time, gate, start):
-    """Largest move of the gate from its idle level up to the end of the settled window."""
+    """Largest move of the gate from its idle level up to the end of the settled window.
+
+    The window's end is interpolated, since the simulator's point there can round to just
+    outside it."""
     idle = figures.average(time, gate, start + IDLE_WINDOW[0], start + IDLE_WINDOW[1])
-    return figures.deviation(time, gate, idle, start, start + SETTLED_WINDOW[1])
+    stop = start + SETTLED_WINDOW[1]
+    return max(figures.deviation(time, gate, idle, start, stop), abs(_value_at(time, gate, stop) - idle))
 
 
 def ea_step(plot):

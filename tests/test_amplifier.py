@@ -61,6 +61,13 @@ def test_gate_travel_worst_when_later(run_folder):
     assert amplifier.ea_step(plot)["gate_travel_mv"] == pytest.approx(180.0, abs=0.5)
 
 
+def test_gate_travel_reaches_the_window_end():
+    # the only point inside the window is at its start, so the end must be interpolated
+    time = [-100e-9, -50e-9, -5e-9, 0.0, 30e-9]
+    gate = [1.2, 1.2, 1.2, 1.2, 1.5]
+    assert amplifier.gate_travel(time, gate, 0.0) == pytest.approx(0.25, abs=1e-6)
+
+
 # WRONG RESPONSES
 
 def test_current_of_wrong_sign_fails(run_folder):
