@@ -173,7 +173,7 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | quiescent | eco_ua, full_ua | input current with no load, mean over 250 to 300 us of a transient |
 | leakage | leak_ua, bleed_ua, bleed_ratio | pass device off with 1.3 V across it, bleed at 1.2 V |
 | reservoir_switch | switch_kohm | on resistance of the reservoir's switch in full mode, 10 uA into the switched plate, operating point |
-| ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags | tumra_ea with the bias and the buffer, gate held by a source, vfb at vrb minus an error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways; lag from 100 mV of error to 63 % of the settled output current |
+| ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags, gate_travel_mv | tumra_ea with the bias and the buffer, loaded by tumra_pass (drain on 1.2 V through 10 ohm, with the bleed), output current read through a zero-volt source, gate idle level through 150 kohm. vfb from a source through 20 ohm, the error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways, 30 ns each. Current from 15 to 25 ns, lag from 100 mV of error to 63 % of it |
 | ea_alone | as ea_step | the same with the undrawn buffer replaced by its reservoir fed through 10 kohm, for the amplifier's own configuration |
 | bias_alone | settle_us | tumra_bias alone with its consumers, sink current within 5 % from a 10 us ramp |
 | model | undershoot_model_mv, undershoot_transistor_mv, undershoot_error_pct (a magnitude), psrr_10k_db, offset, regulation, noise, eco undershoot | command bench (`python -m model`): DC, AC, .noise and step runs of each block at the run's corner (`model/decks/`), the loop's equations in `model/loop.py`, and the loadstep deck itself stopped 10 us after the edge |

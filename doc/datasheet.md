@@ -6,9 +6,11 @@ domain already has on its supply. The static eco pin trades load range for quies
 eco mode serves up to 3 mA at 7.00 uA of quiescent current, and full mode serves up to 30 mA
 at 58.6 uA (typical, transistors with the drawn cells extracted, CI run of aa981a6). The error amplifier is a class-AB current-mode transconductance amplifier with
 triode-MOS local common-mode feedback, so its output current grows super-linearly with the error.
-It idles at a few microamps and still slews the pass gate at its output-current cap, designed
-for 40 to 45 uA, within a few nanoseconds (36.6 to 48.6 uA and 1.1 to 4.0 ns over the corners in
-the same run). The loop runs at unity gain and has no compensation capacitor. A reservoir on the
+It idles at a few microamps and still slews the pass gate hard. In its testbench, which loads it
+with the pass device and feeds vfb through 20 ohm, the output current makes 63 % of its change
+within 1.06 to 3.89 ns of a 150 mV error step passing 100 mV, and a 400 mV error sinks or sources
+38.8 to 50.3 uA at the pass gate against a design of 40 to 45 uA (ea_step at the five corners,
+signoff sim at commit 1a32896). The loop runs at unity gain and has no compensation capacitor. A reservoir on the
 buffered reference (designed as 68 pF in full mode and 4.4 pF in eco) holds the amplifier's reference input
 while it draws its step current, and gives the output a soft start.
 
