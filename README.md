@@ -199,7 +199,7 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | quiescent | eco_ua, full_ua | input current with no load, mean over 250 to 300 us of a transient |
 | leakage | leak_ua, bleed_ua, bleed_ratio | pass device off with 1.3 V across it, bleed at 1.2 V |
 | reservoir_switch | switch_kohm | on resistance of the reservoir's switch in full mode, 10 uA into the switched plate, operating point |
-| ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags | tumra_ea with the bias and the buffer, gate held by a source, vfb at vrb minus an error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways; lag from 100 mV of error to 63 % of the settled output current |
+| ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags, gate_travel_mv | tumra_ea with the bias and the buffer, loaded by tumra_pass (drain on 1.2 V through 10 ohm, with the bleed), output current read through a zero-volt source, gate idle level through 150 kohm. vfb from a source through 20 ohm, the error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways, 30 ns each. Current from 15 to 25 ns, lag from 100 mV of error to 63 % of it |
 | ea_alone | as ea_step | the same with the undrawn buffer replaced by its reservoir fed through 10 kohm, for the amplifier's own configuration |
 | bias_alone | settle_us | tumra_bias alone with its consumers, sink current within 5 % from a 10 us ramp |
 | limit_loop | pm_deg | command bench (`python -m measure.loops limit`, deck `benches/inner_loops.sp`): a copy of the simulated tumra_ea with xmconvinm's gate moved off conv, and Middlebrook double injection there, in the whole regulator at bleed-only load. Full mode is the limiter reference's working loop (vrb_slow forced across rppd). In eco mode xswconv leaves the rppd open, and the loop is measured as it stands, on leakage |
