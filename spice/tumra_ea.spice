@@ -8,21 +8,19 @@ xmfeed3 vrb pb_ea vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 
 * LEVEL SHIFTERS
 * 90 squares, near weak inversion at 1.5 uA
-* M3's well is at its source, so that shift_fb follows vfb without body effect. A well at
-* vrb made M4's gate settle for 40 ns after an error step.
+* M3's well at its own source, so that shift_fb follows vfb without body effect
 xm2 shift_ref shift_ref vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm3 shift_fb shift_fb vfb vfb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 * one nb_ea unit each, IB
 xmsink2 shift_ref nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsink3 shift_fb nb_ea vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink. 1.9 pF, so
-* that shift_fb takes about nine tenths of the edge against the gates and the drawn wiring.
+* Carries a falling vfb onto M4's gate, which M3 alone leaves to its IB sink. 1.9 pF takes
+* about nine tenths of the edge against the gates and the drawn wiring.
 xcshift vfb shift_fb cap_cmim w=36u l=36u
 
 * INPUT PAIR
 * matched to the level shifters, so each idles at IB
-* M1 and the shunt keep their well at vrb. With the well at vfb, a collapsed vout let M1
-* conduct in reverse from up into vfb, and the loop latched at 0 V.
+* Wells at vrb, not vfb, so that a collapsed vout cannot forward-bias up into vfb
 xm1 up shift_ref vfb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 xm4 down shift_fb vrb vrb sg13_hv_pmos w=45u l=0.5u ng=4 as=11.93p ad=8.55p ps=69.62u pd=46.52u
 
@@ -43,9 +41,8 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 * 1 Mohm, three times the eco design R, bounds R when the triode gate runs out
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
-* Full mode: 17 kohm on the up side, 34 kohm on the down side. The smaller up side
-* offsets M1's forward body bias, which makes the pull-up the stronger half. With 19
-* and 38 kohm the drawn amplifier had 44 deg of margin at fast_cold, 100 pF.
+* Full mode: 17 kohm up, 34 kohm down. The smaller up side offsets M1's forward body
+* bias, and the pair holds the idle Gm for the phase margin at fast_cold, 100 pF.
 xr1full up full_up vss rhigh w=0.5u l=6.3u
 xr2full down full_down vss rhigh w=0.5u l=12.6u
 * 20u/0.5u switches, about a tenth of the full-mode resistors
@@ -65,8 +62,8 @@ xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88
 xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
 xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
 xmlimdiode limit limit out_tail vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Eco mode: a shared 156 kohm source resistor softens the transfer, shorted in full mode.
-* Without it the eco loop limit-cycled at 2.5 MHz at 0.3 mA.
+* Eco mode: a shared 156 kohm source resistor softens the transfer against the eco limit
+* cycle at 0.3 mA, shorted in full mode
 xrtail out_tail vss vss rhigh w=0.5u l=57.5u
 xswtail out_tail mode_full vss vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.8p ad=6.8p ps=51.12u pd=40.68u
 * eco reference, two pb_ea units, about 4 uA of cap before the source resistor
@@ -85,11 +82,15 @@ xmconvsrc conv conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p p
 xmconvcopy limit conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrconv conv conv_low vss rppd w=0.5u l=57.7u b=19
 xswconv conv_low mode_full vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* eco park, conv_gate at vin, since the open rppd leaves no loop to settle
+xparkconv conv_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Senses vrb through a 1 us filter, so that the cap does not follow vrb's sag in a step.
 xrconvfilter vrb vrb_slow vss rhigh w=0.5u l=92u b=3
 xcconvfilter vrb_slow vss cap_cmim w=26u l=26u
 * Miller compensation across the source device
-xcconv conv_gate conv cap_cmim w=18u l=18u
+xcconv conv_gate conv_zero cap_cmim w=18u l=18u
+* nulling resistor, about 100 kohm, above 1/gm of the source device at every corner
+xrzero conv_zero conv vss rppd w=0.5u l=48u b=3
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes
