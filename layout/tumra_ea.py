@@ -213,7 +213,7 @@ SHIFTER = ("-AA-", {"A": "xm3"})
 COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
            "down", None, "common", None, "gate", None, "mirror", None, "rgate", "shift_ref", "shift_shunt",
            "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
-           "vrb_slow", "conv_low", "conv_zero", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
+           "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
            "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
 
@@ -263,8 +263,7 @@ def main():
     _, ties = well("vin", [
         mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
         + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
-        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + mos("xparkconv")
-        + group(MIRROR, "vin")],
+        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + group(MIRROR, "vin")],
         2.0)
     sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
     sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
@@ -304,8 +303,6 @@ def main():
     row([resistor("xrref", 90, 3), resistor("xrreffull", 90)], "vss", gap=0.6)
     ptap()
     row([resistor("xrconv", 90)], "vss")
-    ptap()
-    row([resistor("xrzero", 90)], "vss")
     ptap()
 
     # CAPACITORS

@@ -13,13 +13,12 @@ TOP = os.path.join(ROOT, "spice", "tumra.spice")
 TARGET = 1.2
 
 # bench, loop node, the node that its moved gate drives
+# In eco mode xswconv leaves the limiter's rppd open, so that loop runs on leakage alone. It is
+# measured as it stands, since every device in it is still biased.
 LOOPS = {
     "limit": ("conv", "conv_mirror"),
     "replica": ("rgate", "rep_top"),
 }
-# In eco mode xswconv leaves the limiter's resistor open and xparkconv holds conv_gate at vin, so
-# the limit bench reads that park instead of a margin.
-PARKED = {"limit": "v(xdut.xea.conv_gate)"}
 # The sweep must start on the flat part of the loop gain, since the phase is unwrapped from there.
 START_HZ = 1e-3
 FLAT_DEG = 30.0
@@ -63,14 +62,6 @@ def margins(plots):
     return results
 
 
-def park(plots, node):
-    """vin less the parked node at the operating point, in mV."""
-    if not plots or not plots[0].name.lower().startswith("operating point"):
-        raise figures.FigureError("the run holds no operating point")
-    operating = plots[0]
-    return (operating["v(vin)"][0] - operating[node][0]) * 1e3
-
-
 def fallback(log):
     """Fail where ngspice fell back to its transient operating point, which can leave a half-started state."""
     with open(log, errors="replace") as handle:
@@ -99,15 +90,12 @@ def run_loop(label, corner, eco, cells, top, deck):
     opened = os.path.join(corner.folder, f"{name}_cells.spice")
     with open(opened, "w") as handle:
         handle.write(text)
-    probe = PARKED.get(label, "")
     deck = string.Template(deck).substitute(header=corner.header, netlist=corner.netlist, opened=opened, eco=eco,
-                                            core=core, raw=f"{name}.raw", start=f"{START_HZ:g}", probe=probe)
+                                            core=core, raw=f"{name}.raw", start=f"{START_HZ:g}")
     with open(os.path.join(corner.folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     plots = spice.run_file(corner, name, f"{name}.raw")
     fallback(os.path.join(corner.folder, f"{name}.log"))
-    if eco and label in PARKED:
-        return {"park_mv": park(plots, PARKED[label])}
     return {"pm_deg": figures.worst_low(margins(plots))}
 
 

@@ -216,32 +216,3 @@ def test_command_without_mode_fails(tmp_path):
                             env=environment)
     assert result.returncode == 1
     assert "SIGNOFF_ECO" in result.stderr
-
-
-# ECO PARK
-
-def operating(values, name="Operating Point"):
-    names = list(values)
-    return raw.Plot(name, False, names, [[values[key]] for key in names])
-
-
-def test_park_reads_vin_less_node():
-    plots = [operating({"v(vin)": 1.6, "v(xdut.xea.conv_gate)": 1.58})]
-    assert loops.park(plots, loops.PARKED["limit"]) == pytest.approx(20.0)
-
-
-def test_park_sign_follows_the_node():
-    plots = [operating({"v(vin)": 1.6, "v(xdut.xea.conv_gate)": 1.0})]
-    assert loops.park(plots, loops.PARKED["limit"]) == pytest.approx(600.0)
-
-
-def test_park_without_node_fails():
-    with pytest.raises(raw.RawError):
-        loops.park([operating({"v(vin)": 1.6})], loops.PARKED["limit"])
-
-
-def test_park_without_operating_point_fails():
-    with pytest.raises(figures.FigureError):
-        loops.park([operating({"v(vin)": 1.6, "v(xdut.xea.conv_gate)": 1.6}, "AC Analysis")], loops.PARKED["limit"])
-    with pytest.raises(figures.FigureError):
-        loops.park([], loops.PARKED["limit"])
