@@ -472,3 +472,115 @@ stands replaces it (D9).
      - serious
      - Rewritten with this change.
      - signoff/pending, printed by CI.
+
+
+Revision 3: the amplifier in large signal
+-----------------------------------------
+
+Runs of the landed design outside the rows found a large-signal limit cycle at slow_cold after
+load steps from bleed-only load, an undershoot into 10 pF above 350 mV at slow_hot, two
+feedback loops inside tumra_ea that no bench showed, and block benches that held the
+amplifier's output with an ideal source. Each now has a bench and a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - At slow_cold, full mode, steps from bleed-only load to 3 to 14 mA leave vout in a
+       limit cycle of about 300 mV peak to peak, its mean about 110 mV low.
+     - serious
+     - Not fixed. Three attempts are recorded in doc/failures.md. A 5.4 mm pass device
+       settles it but leaves 3 mV of margin on the locked undershoot at slow_hot.
+     - plateau_ripple, plateau_mean and their _fast rows at every corner (open);
+       ``make plateau-grid`` for the wider grid.
+   * - 33
+     - 0 to 30 mA into 10 pF gives 379 mV at slow_hot.
+     - serious
+     - Not fixed. The gate's travel from its bleed-only level sets it.
+     - undershoot_10p at every corner (open).
+   * - 34
+     - The limiter reference and the triode-gate replica are feedback loops with no bench.
+       The limiter reference has 41.3 deg at slow_hot, 22.2 deg at fast_hot and no margin
+       in eco mode.
+     - serious
+     - Replica: met (at least 84.5 deg). Limiter reference: not fixed. A nulling resistor
+       and an eco park were tried and withdrawn, because they upset the stability bench's eco
+       operating points.
+     - limit_ref_phase_margin (open), replica_phase_margin, both modes, every corner.
+   * - 35
+     - ea_step and ea_alone held the gate with a voltage source and drove vfb from a
+       controlled source.
+     - minor
+     - The gate drives the pass device through a zero-volt source, and vfb comes from its
+       own source through 20 ohm.
+     - ea_step, ea_alone.
+
+The cure tried for case 32 (pass device 5.4 mm, output-current cap from vrb across rhigh in
+place of rppd, so that it falls at cold and holds at hot) went to one reviewer who had no part
+in it, with the requirements, the plan, the earlier reviews and the netlists. The reviewer
+worked cases by hand and simulated nothing. The change was withdrawn on cases 36 to 38, so the
+remaining cases record what a next attempt must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 36
+     - With the cap on rhigh (0.60 of typical at fast_hot) the fast_hot cap reaches about
+       75 uA, and the met rows ea_knee_soft_down and ea_knee_soft_up fall below 50 % of it
+       at 150 mV.
+     - serious
+     - Change withdrawn. ea_step on the attempt read 74.5 uA and 46.9 % at fast_hot.
+     - ea_step at every corner.
+   * - 37
+     - The 10 pF undershoot at slow_hot rises with the gate capacitance (379 to 410 mV).
+     - serious
+     - Change withdrawn. The larger device alone gave 441.4 mV.
+     - undershoot_10p.
+   * - 38
+     - The cure depends on the passives' corner. At ss, -40 C with bcs passives the cap is
+       about 46 uA with the knee as sharp as at slow_cold.
+     - serious
+     - Change withdrawn. The crossing must be run for any cure that moves the cap.
+     - plateau at the ss, -40 C, bcs crossing (not run).
+   * - 39
+     - The cap on rhigh spreads 2.4 times over the corners against the 40 to 45 uA window.
+       A current limit copying it would spread the same way.
+     - serious
+     - Cap kept on rppd. The current limit takes its own rppd reference.
+     - ea_cap_down, ea_cap_up (open).
+   * - 40
+     - An eco park holding conv_gate at vin leaves both caps near 1 uA for 1 to 3 us after a
+       change from eco to full, until the tail pulls conv_gate down.
+     - minor
+     - Park withdrawn. A make-before-break feed into the limit node goes with the mode-change
+       work.
+     - modeswitch (not built).
+   * - 41
+     - The gate and vout wire loads and the leakage figures were sized for the 3.6 mm array.
+     - minor
+     - Moot with the 3.6 mm device kept.
+     - leakage, bleed_margin.
+   * - 42
+     - Eco mode drives 1.5 times the gate with the same cap, so its recovery after a 1 mA
+       release slows.
+     - minor
+     - Moot with the 3.6 mm device kept. plateau_ripple_eco is open at slow_hot.
+     - plateau_ripple_eco.
+
+Found sound in that review: the larger device's leakage against the bleed (about 7.6 times),
+the quiescent budgets, the phase-margin bound at fast_cold, start-up, the falling line step,
+headroom at 1.5 V, ss, -40 C, the nulling resistor's placement above 1/gm of the source device
+at every corner, the release rise, the fast_hot limit-cycle margin and the CI time of a settled
+plateau bench.

@@ -432,3 +432,76 @@ replaced by the module's path. Four layout scripts started together five times f
 
 layout/draw.py now gives each run a temp folder of its own before it loads the library, and
 removes it at exit. With that, eight rounds of four scripts started together all passed.
+
+## Large-signal limit cycle after a load step at slow_cold
+
+Not fixed. At slow_cold, full mode, a step from bleed-only load to 3 to 14 mA leaves vout
+swinging about 300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean
+about 110 mV low. The other corners settle (plateau bench, figures in `signoff/pending`). The
+small-signal margin at the same load is above 60 deg, so this is a stable limit cycle beside a
+stable operating point, reached only from the hard excitation of the step's undershoot.
+
+The amplifier acts as a relay. Its pull-up at slow_cold goes from 4 uA to its cap between 50
+and 100 mV of error, because M1's current grows exponentially with the error and M5's current
+exponentially with the up node, and its lag of about 2 ns adds phase at those frequencies. The
+gate swings only 65 to 95 mV in each cycle, because gmp at 3 to 10 mA is 30 to 70 mS. The mean
+sits low because M4 draws more on average from vrb than the buffer can return, so vrb sags with
+it. Holding vrb with a stiff source on a scratch deck removed the offset but not the cycle.
+
+Scratch decks on the extracted amplifier showed which knobs move it. Softening the knee did not
+stop it at 3 mA with a 30 mA/us edge: source resistors on M1 and M4, on M5 alone, or on both
+output devices, rppd in place of rhigh in the LCMFB resistors, and a smaller LCMFB resistance
+all left it cycling. Holding vrb, a larger xcshift and 5 pF more at the gate did not stop it
+either. Only damping between vout and the gate did: 0.5 pF from vout to the gate (which the
+specification's loop may not have), or a larger pass device, whose own Cgd adds to the gmp Cgd
+term of the stability bound. The attempts that were run through signoff are these.
+
+| Attempt | Plateau at slow_cold | Cost | Run |
+|---|---|---|---|
+| Shared 2 kohm rppd source resistor on the output devices in full mode (softer knee) | 3 mA at 30 mA/us, 100 pF: 300.1 mV peak to peak, mean 95.8 mV low | none found, the cycle stays | signoff sim on a work tree on 7b3917a, tumra_ea redrawn |
+| Pass device 5.4 mm instead of 3.6 mm | 3 mA at 30 mA/us, 100 pF: settled (0.005 mV) | undershoot at slow_hot 346.8 mV (100 pF, locked limit 350 mV) and 441.4 mV (10 pF) | signoff sim on a work tree on 7b3917a |
+| Pass device 5.4 mm, cap reference of rhigh instead of rppd | all eleven cases of the bench settled | undershoot at slow_hot 328.3 and 413.1 mV, but the fast_hot cap rose to 74.5 / 75.0 uA, and the met row ea_knee_soft_down read 46.9 % against at least 50 % | signoff sim on work trees on 05c1687 and 7b3917a |
+
+The third attempt also raised the phase margin at fast_cold from 46.3 to 55.8 deg. Its review
+(the design review, cases 36 to 42) found that it breaks a met row at fast_hot, makes the
+10 pF undershoot worse, and depends on the passives' corner, since at ss, -40 C with bcs
+passives the cap returns to about 46 uA. So the design stays as it was, and the plateau rows
+stay open. A cure needs damping between vout and the gate that is not a compensation capacitor
+and that costs neither gate slew at slow_hot nor quiescent current.
+
+## Undershoot into 10 pF at slow_hot
+
+Not fixed. The 0 to 30 mA step into 10 pF gives 379 mV at slow_hot against 350 mV (undershoot_10p).
+With 10 pF the load's first 10 pC take the output down 350 mV within about 15 ns of the start
+of the edge. At bleed-only load the gate sits near vin less the pass device's threshold, and
+the amplifier must first carry it about 0.2 V, with a lag of 3.3 ns (pull-down, slow_hot) and
+its cap of about 40 uA into the gate's 6 to 7 pF. Every larger pass device tried against the
+limit cycle made it worse (441.4 mV with 5.4 mm). A higher idle current in the pass device or
+a faster pull-down at hot would shorten the gate's travel, and both were left for later work.
+
+## Limiter reference loop at the hot corners and in eco mode
+
+Not fixed. The limiter reference is a two-stage loop with a Miller capacitor (xcconv). Its
+input pair's tail follows IB, which grows about 2.5 times from typical to fast_hot, while its
+source device carries about 2 uA at every corner, so the capacitor's right-half-plane zero
+falls near the crossover. The loop bench gives 41.3 deg at slow_hot and 22.2 deg at fast_hot.
+In eco mode xswconv leaves the rppd open, the source device carries only leakage, and the loop
+has no margin at all. It settles with conv_gate at vin, which leaves the copy device off, as
+eco mode needs.
+
+A nulling resistor in series with xcconv (rppd, about 100 kohm) gave 63.2 to 85.5 deg at every
+corner in full mode, and a small PMOS holding conv_gate at vin in eco mode parked the loop
+there. With either drawn into tumra_ea, the stability bench's eco operating points at typical
+settled off regulation at two of its 13 loads (vout 0.71 to 0.84 V), where the cell without
+them regulates at all 13. The bench takes each operating point from ngspice's own search, and
+the regulator has more than one DC solution in eco mode, so both cures wait for benches that
+start from a settled state.
+
+## Amplifier benches with a held gate and a controlled vfb
+
+The amplifier's block benches held the gate with a voltage source and drove vfb from vrb with
+a controlled source, so their lags and caps came from a load that the amplifier never sees.
+The gate now drives the pass device through a zero-volt source that reads the current, its
+idle level comes through 150 kohm (about 1 us), and vfb comes from its own source through
+20 ohm. The events hold 30 ns, so that the gate moves at most about 0.35 V, and the error is
+read from the nodes. The figures moved by at most 0.3 ns and 3 uA, and the same rows stay open.
