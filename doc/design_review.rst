@@ -495,14 +495,16 @@ amplifier's output with an ideal source. Each now has a bench and a row.
      - At slow_cold, full mode, steps from bleed-only load to 3 to 14 mA leave vout in a
        limit cycle of about 300 mV peak to peak, its mean about 110 mV low.
      - serious
-     - Not fixed. Three attempts are recorded in doc/failures.md. A 5.4 mm pass device
-       settles it but leaves 3 mV of margin on the locked undershoot at slow_hot.
-     - plateau_ripple, plateau_mean and their _fast rows at every corner (open);
+     - Pass device 5.04 mm, whose own Cgd adds gmp Cgd damping, and full-mode LCMFB
+       resistors of rppd, which soften the knee at cold. Four attempts are recorded in
+       doc/failures.md.
+     - plateau_ripple, plateau_mean and their _fast rows at every corner;
        ``make plateau-grid`` for the wider grid.
    * - 33
      - 0 to 30 mA into 10 pF gives 379 mV at slow_hot.
      - serious
-     - Not fixed. The gate's travel from its bleed-only level sets it.
+     - Not fixed, and 426.4 mV with the larger pass device. The gate's travel from its
+       bleed-only level sets it.
      - undershoot_10p at every corner (open).
    * - 34
      - The limiter reference and the triode-gate replica are feedback loops with no bench.
@@ -521,11 +523,11 @@ amplifier's output with an ideal source. Each now has a bench and a row.
        own source through 20 ohm.
      - ea_step, ea_alone.
 
-The cure tried for case 32 (pass device 5.4 mm, output-current cap from vrb across rhigh in
+A first cure for case 32 (pass device 5.4 mm, output-current cap from vrb across rhigh in
 place of rppd, so that it falls at cold and holds at hot) went to one reviewer who had no part
 in it, with the requirements, the plan, the earlier reviews and the netlists. The reviewer
-worked cases by hand and simulated nothing. The change was withdrawn on cases 36 to 38, so the
-remaining cases record what a next attempt must meet.
+worked cases by hand and simulated nothing. That change was withdrawn on cases 36 to 39, and
+the cure that stands (5.04 mm, LCMFB resistors of rppd, cap kept on rppd) answers them.
 
 .. list-table::
    :header-rows: 1
@@ -546,14 +548,16 @@ remaining cases record what a next attempt must meet.
    * - 37
      - The 10 pF undershoot at slow_hot rises with the gate capacitance (379 to 410 mV).
      - serious
-     - Change withdrawn. The larger device alone gave 441.4 mV.
+     - Change withdrawn. The 5.04 mm device that stands gives 426.4 mV, and the row stays
+       open.
      - undershoot_10p.
    * - 38
      - The cure depends on the passives' corner. At ss, -40 C with bcs passives the cap is
        about 46 uA with the knee as sharp as at slow_cold.
      - serious
-     - Change withdrawn. The crossing must be run for any cure that moves the cap.
-     - plateau at the ss, -40 C, bcs crossing (not run).
+     - Change withdrawn. The cure that stands keeps the cap on rppd. At this crossing a 3 mA
+       step at 30 mA/us still limit-cycles on a scratch deck, as it did before.
+     - plateau at the ss, -40 C, bcs crossing (not run through signoff; listed open).
    * - 39
      - The cap on rhigh spreads 2.4 times over the corners against the 40 to 45 uA window.
        A current limit copying it would spread the same way.
@@ -570,13 +574,15 @@ remaining cases record what a next attempt must meet.
    * - 41
      - The gate and vout wire loads and the leakage figures were sized for the 3.6 mm array.
      - minor
-     - Moot with the 3.6 mm device kept.
+     - Wire loads on gate and vout raised from 60 to 84 fF for the 5.04 mm array (about
+       420 um of Metal2 each).
      - leakage, bleed_margin.
    * - 42
      - Eco mode drives 1.5 times the gate with the same cap, so its recovery after a 1 mA
        release slows.
      - minor
-     - Moot with the 3.6 mm device kept. plateau_ripple_eco is open at slow_hot.
+     - Not fixed. The eco recovery after a 1 mA release is slower with the 5.04 mm device.
+       plateau_ripple_eco is open at both slow corners.
      - plateau_ripple_eco.
 
 Found sound in that review: the larger device's leakage against the bleed (about 7.6 times),

@@ -41,11 +41,10 @@ xmr2 down rgate common vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=2
 * 1 Mohm, three times the eco design R, bounds R when the triode gate runs out
 xr1 up common vss rhigh w=0.5u l=340u
 xr2 down common vss rhigh w=0.5u l=340u
-* Full mode: 21 kohm up, 41 kohm down. The smaller up side offsets M1's forward body
-* bias, and the pair holds the idle Gm for the phase margin at fast_cold, 100 pF. rppd,
-* not rhigh, so that R does not rise 1.45 times at slow_cold, where the knee is sharpest.
-xr1full up full_up vss rppd w=0.5u l=6.15u b=5
-xr2full down full_down vss rppd w=0.5u l=12.84u b=5
+* Full mode: 17 kohm up, 34 kohm down. The smaller up side offsets M1's forward body
+* bias, and the pair holds the idle Gm for the phase margin at fast_cold, 100 pF.
+xr1full up full_up vss rhigh w=0.5u l=6.3u
+xr2full down full_down vss rhigh w=0.5u l=12.6u
 * 20u/0.5u switches, about a tenth of the full-mode resistors
 xsw1 full_up mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xsw2 full_down mode_full common vss sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -1,5 +1,5 @@
 .subckt tumra_pass vin gate vout
-* 3.6 mm met 30 mA at 0.3 V dropout (ss, 1.5 V, gate 0.25 V). 5.04 mm for its own Cgd,
-* whose gmp Cgd damping stops the large-signal limit cycle at slow_cold from 1 to 14 mA.
-xm1 vout gate vin vin sg13_hv_pmos w=5040u l=0.45u ng=504 as=962p ad=958p ps=5.260m pd=5.232m
+* 30 mA at 0.3 V dropout with the gate at 0.25 V, ss, 1.5 V
+* 3.0 mm gave 27.8 mA there, so 3.6 mm in 360 fingers of 10 um
+xm1 vout gate vin vin sg13_hv_pmos w=3600u l=0.45u ng=360 as=687p ad=684p ps=3.757m pd=3.737m
 .ends tumra_pass

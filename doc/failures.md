@@ -435,11 +435,12 @@ removes it at exit. With that, eight rounds of four scripts started together all
 
 ## Large-signal limit cycle after a load step at slow_cold
 
-Not fixed. At slow_cold, full mode, a step from bleed-only load to 3 to 14 mA leaves vout
-swinging about 300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean
-about 110 mV low. The other corners settle (plateau bench, figures in `signoff/pending`). The
-small-signal margin at the same load is above 60 deg, so this is a stable limit cycle beside a
-stable operating point, reached only from the hard excitation of the step's undershoot.
+At slow_cold, full mode, a step from bleed-only load to 1 to 14 mA left vout swinging about
+300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean about 110 mV low
+(signoff sim of plateau at ef26f4b: 290.7 to 347.3 mV, mean 96.5 to 120.1 mV low). The other
+corners settled. The small-signal margin at the same load is above 60 deg, so this is a stable
+limit cycle beside a stable operating point, reached only from the hard excitation of the
+step's undershoot.
 
 The amplifier acts as a relay. Its pull-up at slow_cold goes from 4 uA to its cap between 50
 and 100 mV of error, because M1's current grows exponentially with the error and M5's current
@@ -448,36 +449,41 @@ gate swings only 65 to 95 mV in each cycle, because gmp at 3 to 10 mA is 30 to 7
 sits low because M4 draws more on average from vrb than the buffer can return, so vrb sags with
 it. Holding vrb with a stiff source on a scratch deck removed the offset but not the cycle.
 
-Scratch decks on the extracted amplifier showed which knobs move it. Softening the knee did not
-stop it at 3 mA with a 30 mA/us edge: source resistors on M1 and M4, on M5 alone, or on both
-output devices, rppd in place of rhigh in the LCMFB resistors, and a smaller LCMFB resistance
-all left it cycling. Holding vrb, a larger xcshift and 5 pF more at the gate did not stop it
-either. Only damping between vout and the gate did: 0.5 pF from vout to the gate (which the
-specification's loop may not have), or a larger pass device, whose own Cgd adds to the gmp Cgd
-term of the stability bound. The attempts that were run through signoff are these.
+Scratch decks on the extracted amplifier showed which knobs move it. Softening the knee alone
+did not stop it at 3 mA with a 30 mA/us edge: source resistors on M1 and M4, on M5 alone, or on
+both output devices, rppd in place of rhigh in the LCMFB resistors, and a smaller LCMFB
+resistance all left it cycling. Holding vrb, a larger xcshift and 5 pF more at the gate did not
+stop it either. Only damping between vout and the gate did: 0.5 pF from vout to the gate (which
+the specification's loop may not have), or a larger pass device, whose own Cgd adds to the
+gmp Cgd term of the stability bound.
 
 | Attempt | Plateau at slow_cold | Cost | Run |
 |---|---|---|---|
 | Shared 2 kohm rppd source resistor on the output devices in full mode (softer knee) | 3 mA at 30 mA/us, 100 pF: 300.1 mV peak to peak, mean 95.8 mV low | none found, the cycle stays | signoff sim on a work tree on 7b3917a, tumra_ea redrawn |
 | Pass device 5.4 mm instead of 3.6 mm | 3 mA at 30 mA/us, 100 pF: settled (0.005 mV) | undershoot at slow_hot 346.8 mV (100 pF, locked limit 350 mV) and 441.4 mV (10 pF) | signoff sim on a work tree on 7b3917a |
 | Pass device 5.4 mm, cap reference of rhigh instead of rppd | all eleven cases of the bench settled | undershoot at slow_hot 328.3 and 413.1 mV, but the fast_hot cap rose to 74.5 / 75.0 uA, and the met row ea_knee_soft_down read 46.9 % against at least 50 % | signoff sim on work trees on 05c1687 and 7b3917a |
+| Pass device 5.04 mm, full-mode LCMFB resistors of rppd (kept) | all eleven cases settle (under 0.01 mV) | undershoot at slow_hot 328.6 mV (100 pF) and 426.4 mV (10 pF), eco release ripple 42.0 mV at slow_hot | signoff sim at 2a22c69 |
 
-The third attempt also raised the phase margin at fast_cold from 46.3 to 55.8 deg. Its review
-(the design review, cases 36 to 42) found that it breaks a met row at fast_hot, makes the
-10 pF undershoot worse, and depends on the passives' corner, since at ss, -40 C with bcs
-passives the cap returns to about 46 uA. So the design stays as it was, and the plateau rows
-stay open. A cure needs damping between vout and the gate that is not a compensation capacitor
-and that costs neither gate slew at slow_hot nor quiescent current.
+The review of the third attempt (the design review, cases 36 to 42) found that it breaks a met
+row at fast_hot and depends on the passives' corner, so it was withdrawn. The fourth keeps the
+cap on rppd. The rppd LCMFB resistors do not rise 1.45 times at slow_cold as rhigh does, so the
+cold knee is softer there and sharper at the hot corners, and a 1.4 times device is enough
+where 1.3 times was not. The larger device also lifts the phase margin at fast_cold from 46.3
+to 54.0 deg. It costs gate capacitance, so the 10 pF undershoot and the eco recovery get worse
+(next entries), and at the crossing ss, -40 C with bcs passives a 3 mA step at 30 mA/us still
+cycles on a scratch deck, as it did before the change.
 
 ## Undershoot into 10 pF at slow_hot
 
-Not fixed. The 0 to 30 mA step into 10 pF gives 379 mV at slow_hot against 350 mV (undershoot_10p).
+Not fixed. The 0 to 30 mA step into 10 pF gave 379 mV at slow_hot against 350 mV (undershoot_10p,
+CI run of aa981a6), and 426.4 mV with the 5.04 mm pass device that stops the limit cycle.
 With 10 pF the load's first 10 pC take the output down 350 mV within about 15 ns of the start
 of the edge. At bleed-only load the gate sits near vin less the pass device's threshold, and
 the amplifier must first carry it about 0.2 V, with a lag of 3.3 ns (pull-down, slow_hot) and
-its cap of about 40 uA into the gate's 6 to 7 pF. Every larger pass device tried against the
-limit cycle made it worse (441.4 mV with 5.4 mm). A higher idle current in the pass device or
-a faster pull-down at hot would shorten the gate's travel, and both were left for later work.
+its cap of about 40 uA into the gate's capacitance. Every larger pass device made it worse
+(441.4 mV with 5.4 mm), and the limit cycle needs the larger device. A higher idle current in
+the pass device or a faster pull-down at hot would shorten the gate's travel, and both were
+left for later work.
 
 ## Limiter reference loop at the hot corners and in eco mode
 
