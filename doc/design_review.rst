@@ -495,16 +495,15 @@ amplifier's output with an ideal source. Each now has a bench and a row.
      - At slow_cold, full mode, steps from bleed-only load to 3 to 14 mA leave vout in a
        limit cycle of about 300 mV peak to peak, its mean about 110 mV low.
      - serious
-     - Pass device 5.04 mm, whose own Cgd adds gmp Cgd damping, and full-mode LCMFB
-       resistors of rppd, which soften the knee at cold. Four attempts are recorded in
-       doc/failures.md.
-     - plateau_ripple, plateau_mean and their _fast rows at every corner;
+     - Not fixed. Four attempts are recorded in doc/failures.md (cases 36 to 49 below). Each
+       one that stops the cycle adds gate capacitance and breaks another row.
+     - plateau_ripple, plateau_mean and their _fast rows at every corner (open);
        ``make plateau-grid`` for the wider grid.
    * - 33
      - 0 to 30 mA into 10 pF gives 379 mV at slow_hot.
      - serious
-     - Not fixed, and 426.4 mV with the larger pass device. The gate's travel from its
-       bleed-only level sets it.
+     - Not fixed. The gate's travel from its bleed-only level sets it, and every larger pass
+       device tried against case 32 made it worse.
      - undershoot_10p at every corner (open).
    * - 34
      - The limiter reference and the triode-gate replica are feedback loops with no bench.
@@ -526,8 +525,7 @@ amplifier's output with an ideal source. Each now has a bench and a row.
 A first cure for case 32 (pass device 5.4 mm, output-current cap from vrb across rhigh in
 place of rppd, so that it falls at cold and holds at hot) went to one reviewer who had no part
 in it, with the requirements, the plan, the earlier reviews and the netlists. The reviewer
-worked cases by hand and simulated nothing. That change was withdrawn on cases 36 to 39, and
-the cure that stands (5.04 mm, LCMFB resistors of rppd, cap kept on rppd) answers them.
+worked cases by hand and simulated nothing. That change was withdrawn on cases 36 to 39.
 
 .. list-table::
    :header-rows: 1
@@ -548,16 +546,14 @@ the cure that stands (5.04 mm, LCMFB resistors of rppd, cap kept on rppd) answer
    * - 37
      - The 10 pF undershoot at slow_hot rises with the gate capacitance (379 to 410 mV).
      - serious
-     - Change withdrawn. The 5.04 mm device that stands gives 426.4 mV, and the row stays
-       open.
+     - Change withdrawn. The row stays open.
      - undershoot_10p.
    * - 38
      - The cure depends on the passives' corner. At ss, -40 C with bcs passives the cap is
        about 46 uA with the knee as sharp as at slow_cold.
      - serious
-     - Change withdrawn. The cure that stands keeps the cap on rppd. At this crossing a 3 mA
-       step at 30 mA/us still limit-cycles on a scratch deck, as it did before.
-     - plateau at the ss, -40 C, bcs crossing (not run through signoff; listed open).
+     - Change withdrawn. Any later cure must be run at this crossing.
+     - plateau at the ss, -40 C, bcs crossing (not run through signoff).
    * - 39
      - The cap on rhigh spreads 2.4 times over the corners against the 40 to 45 uA window.
        A current limit copying it would spread the same way.
@@ -574,15 +570,13 @@ the cure that stands (5.04 mm, LCMFB resistors of rppd, cap kept on rppd) answer
    * - 41
      - The gate and vout wire loads and the leakage figures were sized for the 3.6 mm array.
      - minor
-     - Wire loads on gate and vout raised from 60 to 84 fF for the 5.04 mm array (about
-       420 um of Metal2 each).
+     - Moot with the 3.6 mm device kept.
      - leakage, bleed_margin.
    * - 42
      - Eco mode drives 1.5 times the gate with the same cap, so its recovery after a 1 mA
        release slows.
      - minor
-     - Not fixed. The eco recovery after a 1 mA release is slower with the 5.04 mm device.
-       plateau_ripple_eco is open at both slow corners.
+     - Moot with the 3.6 mm device kept. plateau_ripple_eco is open at slow_hot.
      - plateau_ripple_eco.
 
 Found sound in that review: the larger device's leakage against the bleed (about 7.6 times),
@@ -590,3 +584,65 @@ the quiescent budgets, the phase-margin bound at fast_cold, start-up, the fallin
 headroom at 1.5 V, ss, -40 C, the nulling resistor's placement above 1/gm of the source device
 at every corner, the release rise, the fast_hot limit-cycle margin and the CI time of a settled
 plateau bench.
+
+A second cure for case 32 (pass device 5.04 mm, full-mode LCMFB resistors of rppd in place of
+rhigh, cap kept on rppd) went to another reviewer with no part in it, with the same material
+and the runs made on it. The reviewer worked cases by hand and simulated nothing. Its CI run
+then failed on case 48, so it was withdrawn too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 43
+     - At ss, -40 C with bcs passives the rppd resistors do not soften the knee, and the cap is
+       about 46 uA, so a 3 mA step at 30 mA/us still limit-cycles on a scratch deck. The
+       cure's margin is 1.4 against 1.3 times the device.
+     - serious
+     - Change withdrawn. A cure needs margin over the cap's corner and mismatch range.
+     - plateau at the ss, -40 C, bcs crossing (not run through signoff).
+   * - 44
+     - Steps to 1 and 5 mA and the 10 pF cases were not run before the netlist claimed the
+       cycle stops from 1 to 14 mA.
+     - serious
+     - Claim removed with the change. ``make plateau-grid`` covers those levels.
+     - plateau grid.
+   * - 45
+     - Undershoot at slow_hot of 328.6 mV keeps 21 mV against the locked 350 mV, while a cap
+       about 3 sigma low adds about 24 mV. No load step runs with mismatch.
+     - serious
+     - Change withdrawn. A mismatch load step is not built.
+     - undershoot (nominal only).
+   * - 46
+     - The 10 pF undershoot at slow_hot rises to 426.4 mV, and eco's first dip deepens.
+     - serious
+     - Change withdrawn.
+     - undershoot_10p, undershoot_eco.
+   * - 47
+     - plateau_ripple_eco at slow_cold rises from 11.9 to 28.4 mV, more than in proportion to
+       the gate capacitance.
+     - minor
+     - Change withdrawn.
+     - plateau_ripple_eco.
+   * - 48
+     - Most rows were not rerun on the change, and an earlier run with a larger device left
+       the stability bench's eco operating point off regulation.
+     - serious
+     - Its CI run missed dc_error_low at slow_cold (-41.6 mV against -40 mV) and the
+       stability bench's eco operating point at typical (vout 0.847 V). Change withdrawn.
+     - CI run of 2a22c69.
+   * - 49
+     - Records still gave the 3.6 mm device, its wire loads and a 6 pF gate.
+     - minor
+     - Moot with the change withdrawn.
+     - signoff/pending as printed by CI.
+
+Found sound in that review: the 5.04 mm device's leakage against the bleed (8.2 times), the
+DC error at slow_hot, low_line and the falling line step, the eco start-up at slow_cold, the
+phase margin at fast_hot, the unchanged knee at fast_cold, the model (nothing in it fixes the
+pass device's size) and the layout's DRC and LVS.

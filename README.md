@@ -38,12 +38,14 @@ families and is compared with the transistors on the full-mode undershoot. The d
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true) of commit
-aa981a6 on 2026-12-24. It exited 0 after 1765 s on 8 cores. tumra.toml ended SIGNOFF OPEN,
-tumra_bias.toml SIGNOFF PASS and tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated extracted, the other blocks as
-schematics with estimated wire loads. Every row that is not met stands in `signoff/pending`.
-Corners are the five locked ones, and each figure is the worst over the row's conditions at that
-corner. The model's figures from the same run, and its families from `make plots`, are in
-`doc/datasheet.md`.
+7cbe78d on 2026-12-25. It exited 0 after 2366 s on 8 cores, while `make plateau-grid` ran on six
+of them. The CI run of 1245381, whose circuits and benches are the same, took 1387 s on a
+machine shared only with short single-bench runs. tumra.toml ended SIGNOFF OPEN,
+tumra_bias.toml SIGNOFF PASS and tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated
+extracted, the other blocks as schematics with estimated wire loads. Every row that is not met
+stands in `signoff/pending`. Corners are the five locked ones, and each figure is the worst over
+the row's conditions at that corner. The model's figures from the same run, and its families
+from `make plots`, are in `doc/datasheet.md`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,18 +65,39 @@ corner. The model's figures from the same run, and its families from `make plots
 | quiescent_full | at most 60 uA | 58.6 | | | | | met |
 | model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 9.5 | | | | | met |
 | psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.4 | 31.5 | 31.1 | 43.3 | 43.1 | missed at three corners |
+| undershoot_10p (project, full, 10 pF) | at most 350 mV | 257 | 262 | 379 | 179 | 248 | missed at slow_hot |
 | step_rise, step_rise_10p (project) | at most 350 mV | 169 | 192 | 205 | 129 | 145 | met |
 | step_ripple, step_ripple_10p (project) | at most 24 mV | 0.002 | 0.161 | 0.028 | 0.000 | 0.000 | met |
+| plateau_ripple (project, 1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 340.8 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
+| plateau_mean (project) | -40 to 40 mV | -8.5 | -120.1 | -12.9 | 6.2 | 6.3 | missed at slow_cold |
+| plateau_ripple_fast (project, 30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 347.3 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
+| plateau_mean_fast (project) | -40 to 40 mV | -7.2 | -118.0 | -11.3 | 6.2 | 6.3 | missed at slow_cold |
+| plateau_ripple_eco (project, 1 mA, 100 pF) | at most 24 mV | 6.3 | 11.9 | 37.7 | 4.2 | 1.8 | missed at slow_hot |
+| plateau_mean_eco (project) | -40 to 40 mV | -4.1 | -4.7 | -11.6 | 3.9 | -2.9 | met |
+| limit_ref_phase_margin (project, full / eco) | at least 45 deg | 48.0 / -77.2 | 61.2 / none | 41.3 / none | 47.7 / none | 22.2 / -71.4 | missed |
+| replica_phase_margin (project, both modes) | at least 45 deg | 85.9 | 88.1 | 86.5 | 84.5 | 84.5 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
-| ea_lag_down (project) | at most 3 ns | 2.12 | 1.76 | 3.59 | 1.10 | 2.11 | missed at slow_hot |
-| ea_lag_up (project) | at most 3 ns | 2.53 | 2.17 | 4.01 | 1.62 | 2.80 | missed at slow_hot |
-| ea_cap_down (project) | 40 to 45 uA | 41.7 | 36.6 | 37.5 | 46.7 | 47.3 | missed at four corners |
-| ea_cap_up (project) | 40 to 45 uA | 43.1 | 38.3 | 38.7 | 48.6 | 48.3 | missed at four corners |
-| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.3 | 93.8 | 30.0 | 73.2 | 32.4 | missed at slow_cold |
+| ea_lag_down (project) | at most 3 ns | 2.05 | 1.78 | 3.33 | 1.06 | 1.86 | missed at slow_hot |
+| ea_lag_up (project) | at most 3 ns | 2.50 | 2.13 | 3.89 | 1.66 | 2.83 | missed at slow_hot |
+| ea_cap_down (project) | 40 to 45 uA | 44.3 | 38.8 | 39.5 | 49.5 | 50.0 | missed at four corners |
+| ea_cap_up (project) | 40 to 45 uA | 44.6 | 39.5 | 40.1 | 50.3 | 50.3 | missed at three corners |
+| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.0 | 97.0 | 31.2 | 69.2 | 28.3 | missed at slow_cold |
 | ea_knee_sharp_down, ea_knee_soft (project) | at most 90 %, at least 50 % | | | | | | met |
 
-The undershoot at 10 pF, which no row limits, is 257 / 262 / 379 / 179 / 248 mV. The drawn
-cells, from the same run:
+In the limiter reference's eco runs "none" means that the bench gave no margin: the loop gain
+does not start flat or never falls through one. On the plateaus at slow_cold vout limit-cycles
+for as long as the load stays and settles after the release. The eco miss at slow_hot is a slow
+recovery after the release, not a limit cycle. doc/failures.md gives the causes and the four
+attempts at the limit cycle.
+
+`make plateau-grid` ran the wider grid (300 cases) at 7cbe78d, and `runs/plateau_grid.txt` holds
+it. Full mode settles at every corner and level except slow_cold, where steps to 1, 3, 6, 10 and
+14 mA into 100 pF and to 1, 3 and 6 mA into 47 pF (at 1 us or 30 mA/us edges, as listed there)
+limit-cycle at 291 to 347 mV. No case into 10 pF cycles, and 20 and 30 mA settle. In eco mode
+the ripple after the release reaches 71 to 74 mV at slow_cold for 3 mA at 30 mA/us and 36 to
+38 mV at slow_hot for 0.3 and 1 mA.
+
+The drawn cells, from the same run:
 
 | Cell | Configuration | DRC | LVS | Area | Block row |
 |---|---|---|---|---|---|
@@ -82,31 +105,12 @@ cells, from the same run:
 | tumra_ea | signoff/tumra_ea.toml | clean | match | 27920 um2 | the ea_alone rows, open where listed in `signoff/pending` |
 
 Four planted faults are caught in that run: a reservoir switch drawn at a tenth of its width
-(reservoir_switch), a bleed with half its squares (quiescent_eco, 10.16 uA at typical; the same
-slip takes the model's eco undershoot at typical from 731.0 to 648.2 mV, signoff sim of the model
-bench on a patched copy of a8a80a2), a bias mirror leg wired
+(reservoir_switch), a bleed with half its squares (quiescent_eco), a bias mirror leg wired
 to the wrong net in the layout (LVS), and substrate ties turned into bare metal (our LU.b
 measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
-(`make crossings`, commit f8cd7eb, both drawn cells extracted). Every crossing meets its rows except
-the amplifier's project rows at 1.5 V, ss, -40 C and at ss, -40 C with bcs passives, which
-`signoff/pending` lists, and the eco undershoot stretch row.
-
-The plateau rows (project) came after that run. `signoff sim` of the plateau bench at every corner
-(the bench as committed in ef26f4b) gives these worst figures, each over the row's levels and
-loads.
-
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|---|
-| plateau_ripple (1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | < 0.001 | 340.8 | < 0.001 | < 0.001 | < 0.001 | missed at slow_cold |
-| plateau_mean | -40 to 40 mV | -8.5 | -120.1 | -12.9 | 6.2 | 6.3 | missed at slow_cold |
-| plateau_ripple_fast (30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | < 0.001 | 347.3 | < 0.001 | < 0.001 | < 0.001 | missed at slow_cold |
-| plateau_mean_fast | -40 to 40 mV | -7.2 | -118.0 | -11.3 | 6.2 | 6.3 | missed at slow_cold |
-| plateau_ripple_eco (1 us edges, 1 mA, 100 pF) | at most 24 mV | 6.3 | 11.9 | 37.7 | 4.2 | 1.8 | missed at slow_hot |
-| plateau_mean_eco | -40 to 40 mV | -4.1 | -4.7 | -11.6 | 3.9 | -2.9 | met |
-
-Wherever the ripple is missed at slow_cold, vout still limit-cycles at the end of the loaded
-plateau and settles after the release (under 0.07 mV). The eco miss at slow_hot is a slow
-recovery after the release, not a limit cycle. The missed rows stand in `signoff/pending`.
+(`make crossings`, commit f8cd7eb, both drawn cells extracted). The circuits have not changed
+since, but the plateau, limit_loop and replica_loop benches and undershoot_10p were not run
+at the crossings.
 
 ## Blocks
 
@@ -172,8 +176,9 @@ redraws the datasheet plots in `doc/` (about 20 minutes on one core).
 edges, into 10, 47 and 100 pF, and writes every case's figures to `runs/plateau_grid.txt`, failures
 included. A case that gives no figure is marked there and makes the target fail once all have run.
 It runs 300 simulations, two at a time (PLATEAU_JOBS). A settled case takes 10 to 45 s of one core
-and an oscillating one 5.5 to 8 minutes. The whole grid has not been run yet. The committed file
-holds a check of the target at typical with 3 mA (full) and 1 mA (eco), as its first line says.
+and an oscillating one 5.5 to 8 minutes. The committed file is the whole grid at 7cbe78d, run
+with PLATEAU_JOBS=6 in about 46 minutes (Results above). Its first line says 7cbe78d-dirty,
+because the work tree then differed from that commit in documents and the open list only.
 
 ## Benches
 

@@ -435,10 +435,9 @@ removes it at exit. With that, eight rounds of four scripts started together all
 
 ## Large-signal limit cycle after a load step at slow_cold
 
-At slow_cold, full mode, a step from bleed-only load to 1 to 14 mA left vout swinging about
-300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean about 110 mV low
-(signoff sim of plateau at ef26f4b: 290.7 to 347.3 mV, mean 96.5 to 120.1 mV low). The other
-corners settled. The small-signal margin at the same load is above 60 deg, so this is a stable
+Not fixed. At slow_cold, full mode, a step from bleed-only load to 1 to 14 mA leaves vout
+swinging about 300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean about
+110 mV low (figures in `signoff/pending`). The other corners settle. The small-signal margin at the same load is above 60 deg, so this is a stable
 limit cycle beside a stable operating point, reached only from the hard excitation of the
 step's undershoot.
 
@@ -462,27 +461,33 @@ gmp Cgd term of the stability bound.
 | Shared 2 kohm rppd source resistor on the output devices in full mode (softer knee) | 3 mA at 30 mA/us, 100 pF: 300.1 mV peak to peak, mean 95.8 mV low | none found, the cycle stays | signoff sim on a work tree on 7b3917a, tumra_ea redrawn |
 | Pass device 5.4 mm instead of 3.6 mm | 3 mA at 30 mA/us, 100 pF: settled (0.005 mV) | undershoot at slow_hot 346.8 mV (100 pF, locked limit 350 mV) and 441.4 mV (10 pF) | signoff sim on a work tree on 7b3917a |
 | Pass device 5.4 mm, cap reference of rhigh instead of rppd | all eleven cases of the bench settled | undershoot at slow_hot 328.3 and 413.1 mV, but the fast_hot cap rose to 74.5 / 75.0 uA, and the met row ea_knee_soft_down read 46.9 % against at least 50 % | signoff sim on work trees on 05c1687 and 7b3917a |
-| Pass device 5.04 mm, full-mode LCMFB resistors of rppd (kept) | all eleven cases settle (under 0.01 mV) | undershoot at slow_hot 328.6 mV (100 pF) and 426.4 mV (10 pF), eco release ripple 42.0 mV at slow_hot | signoff sim at 2a22c69 |
+| Pass device 5.04 mm, full-mode LCMFB resistors of rppd | every case of the bench settles at every corner | dc_error_low -41.6 mV at slow_cold (locked limit -40 mV), the stability bench's eco operating point at typical off regulation (vout 0.847 V), undershoot at slow_hot 328.6 mV (100 pF) and 426.4 mV (10 pF), eco release ripple 42.0 mV at slow_hot | CI run of 2a22c69 |
 
 The review of the third attempt (the design review, cases 36 to 42) found that it breaks a met
-row at fast_hot and depends on the passives' corner, so it was withdrawn. The fourth keeps the
-cap on rppd. The rppd LCMFB resistors do not rise 1.45 times at slow_cold as rhigh does, so the
-cold knee is softer there and sharper at the hot corners, and a 1.4 times device is enough
-where 1.3 times was not. The larger device also lifts the phase margin at fast_cold from 46.3
-to 54.0 deg. It costs gate capacitance, so the 10 pF undershoot and the eco recovery get worse
-(next entries), and at the crossing ss, -40 C with bcs passives a 3 mA step at 30 mA/us still
-cycles on a scratch deck, as it did before the change.
+row at fast_hot and depends on the passives' corner, so it was withdrawn. The fourth kept the
+cap on rppd and put the full-mode LCMFB resistors on rppd, which does not rise 1.45 times at
+slow_cold as rhigh does, so a 1.4 times device was enough where 1.3 times was not. It also
+lifted the phase margin at fast_cold, full mode, 100 pF from 46.3 to 54.0 deg. But the lower R
+at cold lowered the amplifier's gain there, so dc_error_low missed at slow_cold, and its whole
+CI run failed. Its review (cases 43 to 49) adds that a 3 mA step at 30 mA/us still cycles at
+ss, -40 C with bcs passives, and that the undershoot at slow_hot would keep only 21 mV against
+a 3 sigma spread of the cap. Every attempt that stops the cycle does it with more gate
+capacitance, which costs the 10 pF undershoot and the eco recovery. So the design stays as it
+was, and the plateau rows stay open. A cure needs damping between vout and the gate that is
+not a compensation capacitor and costs neither gate slew at slow_hot, nor quiescent current,
+nor gain at cold.
 
 ## Undershoot into 10 pF at slow_hot
 
-Not fixed. The 0 to 30 mA step into 10 pF gave 379 mV at slow_hot against 350 mV (undershoot_10p,
-CI run of aa981a6), and 426.4 mV with the 5.04 mm pass device that stops the limit cycle.
+Not fixed. The 0 to 30 mA step into 10 pF gives 379 mV at slow_hot against 350 mV
+(undershoot_10p), and gave 426.4 mV with the 5.04 mm pass device of the fourth attempt against
+the limit cycle.
 With 10 pF the load's first 10 pC take the output down 350 mV within about 15 ns of the start
 of the edge. At bleed-only load the gate sits near vin less the pass device's threshold, and
 the amplifier must first carry it about 0.2 V, with a lag of 3.3 ns (pull-down, slow_hot) and
 its cap of about 40 uA into the gate's capacitance. Every larger pass device made it worse
 (441.4 mV with 5.4 mm), and the limit cycle needs the larger device. A higher idle current in
-the pass device or a faster pull-down at hot would shorten the gate's travel, and both were
+the pass device or a faster pull-down at hot would shorten the gate's travel, and both are
 left for later work.
 
 ## Limiter reference loop at the hot corners and in eco mode
