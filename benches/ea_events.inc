@@ -25,6 +25,7 @@ vhold holdlevel 0 pwl(0 0 10u '(1 - gate_drop/vdd)*vdd')
 rhold holdlevel pass_gate 150k
 
 * OUTPUT
+* vout held at 1.2 V through 10 ohm, so that the pass device's drain sees its working level
 vload loadlevel 0 pwl(0 0 10u 1.2)
 rload loadlevel vout 10
 xbleed vout 0 tumra_bleed

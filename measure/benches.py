@@ -179,13 +179,8 @@ def dcerror(plot):
 
 # LOOPS
 def _loop_margins(plots, driver):
-    if len(plots) % 3 or not plots:
-        raise figures.FigureError(f"{len(plots)} plots, expected operating point and two injections per load")
     margins = []
-    for start in range(0, len(plots), 3):
-        operating, voltage_plot, current_plot = plots[start:start + 3]
-        if not operating.name.lower().startswith("operating point"):
-            raise figures.FigureError(f"plot {start} is '{operating.name}', not an operating point")
+    for operating, voltage_plot, current_plot in figures.injection_runs(plots):
         level = operating["v(vout)"][0]
         if abs(level - TARGET) > 0.1:
             raise figures.FigureError(f"operating point has vout at {level:.3f} V, not regulating")

@@ -107,6 +107,19 @@ def farthest_from_zero(values):
     return max(values, key=abs)
 
 
+def injection_runs(plots):
+    """Triples of an operating point and its voltage and current injections, in run order."""
+    if not plots or len(plots) % 3:
+        raise FigureError(f"{len(plots)} plots, expected an operating point and two injections each")
+    runs = []
+    for start in range(0, len(plots), 3):
+        operating, voltage_plot, current_plot = plots[start:start + 3]
+        if not operating.name.lower().startswith("operating point"):
+            raise FigureError(f"plot {start} is '{operating.name}', not an operating point")
+        runs.append((operating, voltage_plot, current_plot))
+    return runs
+
+
 def loop_gain(voltage_run, current_run):
     """Return ratio from a double injection at one break (Middlebrook).
 

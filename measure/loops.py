@@ -35,13 +35,8 @@ def opened_cells(cells, top, gate, channel, label):
 
 def margins(plots):
     """Phase margin of each operating point in a run, each followed by its voltage and current injections."""
-    if not plots or len(plots) % 3:
-        raise figures.FigureError(f"{len(plots)} plots, expected an operating point and two injections each")
     results = []
-    for start in range(0, len(plots), 3):
-        operating, voltage_plot, current_plot = plots[start:start + 3]
-        if not operating.name.lower().startswith("operating point"):
-            raise figures.FigureError(f"plot {start} is '{operating.name}', not an operating point")
+    for operating, voltage_plot, current_plot in figures.injection_runs(plots):
         for node in ("v(vout)", "v(vrb)"):
             level = operating[node][0]
             if abs(level - TARGET) > 0.1:

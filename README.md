@@ -90,8 +90,8 @@ for as long as the load stays and settles after the release. The eco miss at slo
 recovery after the release, not a limit cycle. doc/failures.md gives the causes and the four
 attempts at the limit cycle.
 
-`make plateau-grid` ran the wider grid (300 cases) at 7cbe78d, and `runs/plateau_grid.txt` holds
-it. Full mode settles at every corner and level except slow_cold, where steps to 1, 3, 6, 10 and
+`make plateau-grid` ran the wider grid (300 cases) at 7cbe78d, transistors with both drawn cells
+extracted, and `runs/plateau_grid.txt` holds it. Full mode settles at every corner and level except slow_cold, where steps to 1, 3, 6, 10 and
 14 mA into 100 pF and to 1, 3 and 6 mA into 47 pF (at 1 us or 30 mA/us edges, as listed there)
 limit-cycle at 291 to 347 mV. No case into 10 pF cycles, and 20 and 30 mA settle. In eco mode
 the ripple after the release reaches 71 to 74 mV at slow_cold for 3 mA at 30 mA/us and 36 to

@@ -171,13 +171,17 @@ on each run.
 
 ## Known limits
 
+The figures in this list come from the CI run of 7cbe78d (transistors, drawn cells extracted, the
+other blocks as schematics), except where another run is named.
+
 - Eco-mode undershoot is 688 to 1127 mV against the 300 mV stretch goal. The eco amplifier's
   output current caps near 1 uA, so the gate moves too slowly for a 3 mA/us edge.
 - PSRR at 10 kHz is 38.4 dB at typical and 31 dB at the slow corners against the 40 dB
   stretch goal. Below 10 kHz it sits at the line regulation's level, so the loop's
   low-frequency gain sets it. The model shows a shallow peak of about -1 dB near 6 MHz.
 - During the full-mode load edge the loop rings at about 14 MHz for some 0.3 us, and vout
-  reaches 1.30 V at typical, 100 pF (1.33 V in the model). The rise through both edges is at
+  reaches 1.30 V at typical, 100 pF (1.33 V in the model), as `doc/plot_loadstep.png` shows
+  (`signoff sim` of the model bench at typical, commit ee18f5a, transistors extracted and model). The rise through both edges is at
   most 205 mV.
 - The error amplifier's own rows are open at some corners: its lag at slow_hot (3.33 / 3.89 ns
   against 3 ns), its current cap outside 40 to 45 uA at the slow and fast corners, and the
@@ -189,8 +193,8 @@ on each run.
   project row, open). With 10 pF the gate's travel from its bleed-only level sets it.
 - At slow_cold, full mode, a load step from bleed-only load to 1 to 14 mA (100 pF) or 1 to
   6 mA (47 pF) leaves vout in a limit cycle of 291 to 347 mV peak to peak, its mean up to
-  120 mV low, for as long as the load stays (plateau bench and `make plateau-grid` at
-  7cbe78d). Steps to 20 and 30 mA, every step into 10 pF and every other corner settle. The
+  120 mV low, for as long as the load stays (plateau bench in that run, and `make
+  plateau-grid` at 7cbe78d). Steps to 20 and 30 mA, every step into 10 pF and every other corner settle. The
   plateau rows are open.
 - After a 1 mA release in eco mode vout recovers slowly at slow_hot (37.7 mV of ripple in
   the last 20 us of the plateau, plateau_ripple_eco).
