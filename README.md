@@ -110,7 +110,8 @@ to the wrong net in the layout (LVS), and substrate ties turned into bare metal 
 measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
 (`make crossings`, commit f8cd7eb, both drawn cells extracted). The circuits have not changed
 since, but the plateau, limit_loop and replica_loop benches and undershoot_10p were not run
-at the crossings.
+at the crossings, and their ea_step figures come from the earlier bench that held the gate with
+a source.
 
 ## Blocks
 
