@@ -212,7 +212,7 @@ SHIFTER = ("-AA-", {"A": "xm3"})
 # column and track on either side, because coupling between neighbours was most of their extracted load.
 COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
            "down", None, "common", None, "gate", None, "mirror", None, "rgate", "shift_ref", "shift_shunt",
-           "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate",
+           "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null",
            "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
            "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
@@ -253,7 +253,7 @@ def main():
 
     # FILTER AND TAIL RESISTORS
     ptap()
-    row([resistor("xrtail", 90)], "vss")
+    row([resistor("xrtail", 90), resistor("xrnull", 90)], "vss", gap=0.6)
     ptap()
     row([resistor("xrconvfilter", 90)], "vss")
     ptap()
@@ -261,7 +261,7 @@ def main():
     # PMOS ROW AT VIN
     # The well clears the ptap strips on either side by 2 um.
     _, ties = well("vin", [
-        mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
+        mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco") + mos("xswconvpark")
         + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
         + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + group(MIRROR, "vin")],
         2.0)

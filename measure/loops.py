@@ -13,12 +13,13 @@ TOP = os.path.join(ROOT, "spice", "tumra.spice")
 TARGET = 1.2
 
 # bench, loop node, the node that its moved gate drives
-# In eco mode xswconv leaves the limiter's rppd open, so that loop runs on leakage alone. It is
-# measured as it stands, since every device in it is still biased.
 LOOPS = {
     "limit": ("conv", "conv_mirror"),
     "replica": ("rgate", "rep_top"),
 }
+# In eco mode xswconv opens the limiter's rppd and xswconvpark holds conv_gate at vin, so the
+# limiter reference has no loop there. Its eco figure is how far conv_gate sits below vin.
+PARKED = {"limit": "v(xdut.xea.conv_gate)"}
 # The sweep must start on the flat part of the loop gain, since the phase is unwrapped from there.
 START_HZ = 1e-3
 FLAT_DEG = 30.0
@@ -33,14 +34,18 @@ def opened_cells(cells, top, gate, channel, label):
     return text, core
 
 
+def regulating(operating):
+    for node in ("v(vout)", "v(vrb)"):
+        level = operating[node][0]
+        if abs(level - TARGET) > 0.1:
+            raise figures.FigureError(f"operating point has {node} at {level:.3f} V, not regulating")
+
+
 def margins(plots):
     """Phase margin of each operating point in a run, each followed by its voltage and current injections."""
     results = []
     for operating, voltage_plot, current_plot in figures.injection_runs(plots):
-        for node in ("v(vout)", "v(vrb)"):
-            level = operating[node][0]
-            if abs(level - TARGET) > 0.1:
-                raise figures.FigureError(f"operating point has {node} at {level:.3f} V, not regulating")
+        regulating(operating)
         frequency = [value.real for value in voltage_plot["frequency"]]
         if frequency != [value.real for value in current_plot["frequency"]]:
             raise figures.FigureError("the two injections have different frequency grids")
@@ -55,6 +60,15 @@ def margins(plots):
                                       "does not start below its first pole")
         results.append(figures.phase_margin(frequency, gains))
     return results
+
+
+def parked(plots, node):
+    """Largest drop from vin to a parked gate over the operating points of a run, in mV."""
+    drops = []
+    for operating, _, _ in figures.injection_runs(plots):
+        regulating(operating)
+        drops.append((operating["v(vin)"][0] - operating[node][0]) * 1e3)
+    return figures.worst_high(drops)
 
 
 def fallback(log):
@@ -91,6 +105,8 @@ def run_loop(label, corner, eco, cells, top, deck):
         handle.write(deck)
     plots = spice.run_file(corner, name, f"{name}.raw")
     fallback(os.path.join(corner.folder, f"{name}.log"))
+    if eco and label in PARKED:
+        return {"park_mv": parked(plots, PARKED[label])}
     return {"pm_deg": figures.worst_low(margins(plots))}
 
 

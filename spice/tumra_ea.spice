@@ -82,11 +82,15 @@ xmconvsrc conv conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p p
 xmconvcopy limit conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrconv conv conv_low vss rppd w=0.5u l=57.7u b=19
 xswconv conv_low mode_full vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Eco mode: conv_gate parked at vin, copy off, loop idle
+xswconvpark conv_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Senses vrb through a 1 us filter, so that the cap does not follow vrb's sag in a step.
 xrconvfilter vrb vrb_slow vss rhigh w=0.5u l=92u b=3
 xcconvfilter vrb_slow vss cap_cmim w=26u l=26u
 * Miller compensation across the source device
-xcconv conv_gate conv cap_cmim w=18u l=18u
+xcconv conv_gate conv_null cap_cmim w=18u l=18u
+* Nulling resistor, 100 kohm, above 1/gm of xmconvsrc (about 20 kohm) at every corner
+xrnull conv_null conv vss rppd w=0.5u l=48u b=3
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes

@@ -216,3 +216,36 @@ def test_command_without_mode_fails(tmp_path):
                             env=environment)
     assert result.returncode == 1
     assert "SIGNOFF_ECO" in result.stderr
+
+
+# PARKED LIMITER REFERENCE
+
+def parked_plots(folder, old=None, new=None):
+    text = case("parked_known.sp")
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    deck = folder / "parked_known.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return raw.read(str(folder / "loop.raw"))
+
+
+def test_parked_drop_both_orders(tmp_path):
+    assert loops.parked(parked_plots(tmp_path), "v(park)") == pytest.approx(50.0, abs=0.01)
+    backward = tmp_path / "backward"
+    backward.mkdir()
+    plots = parked_plots(backward, "values 1.79 1.75", "values 1.75 1.79")
+    assert loops.parked(plots, "v(park)") == pytest.approx(50.0, abs=0.01)
+
+
+def test_parked_not_regulating_fails(tmp_path):
+    plots = parked_plots(tmp_path, "vregulated vout 0 1.2", "vregulated vout 0 0.9")
+    with pytest.raises(figures.FigureError, match="v\\(vout\\) at 0.900 V"):
+        loops.parked(plots, "v(park)")
+
+
+def test_parked_missing_node_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="no vector v\\(conv_gate\\)"):
+        loops.parked(parked_plots(tmp_path), "v(conv_gate)")
