@@ -502,18 +502,22 @@ amplifier's output with an ideal source. Each now has a bench and a row.
    * - 33
      - 0 to 30 mA into 10 pF gives 379 mV at slow_hot.
      - serious
-     - Not fixed. The gate's travel from its bleed-only level sets it, and every larger pass
-       device tried against case 32 made it worse.
-     - undershoot_10p at every corner (open).
+     - The pass device at L = 0.4 um (the kit's minimum) instead of 0.45 um, with bleed legs
+       of 62 um to hold the no-load current. Three other attempts are recorded in
+       doc/failures.md.
+     - undershoot_10p at every corner.
    * - 34
      - The limiter reference and the triode-gate replica are feedback loops with no bench.
        The limiter reference has 41.3 deg at slow_hot, 22.2 deg at fast_hot and no margin
        in eco mode.
      - serious
-     - Replica: met (at least 84.5 deg). Limiter reference: not fixed. A nulling resistor
-       and an eco park were tried and withdrawn, because they upset the stability bench's eco
-       operating points.
-     - limit_ref_phase_margin (open), replica_phase_margin, both modes, every corner.
+     - Replica: met (at least 84.5 deg). Limiter reference: a nulling resistor (rppd, about
+       100 kohm) in series with xcconv, and xswconvpark holding conv_gate at vin in eco mode,
+       where the reference then has no loop. The stability bench starts from the settled
+       state (node sets and a 500 us fallback), since its eco operating points fell off
+       regulation with the change.
+     - limit_ref_phase_margin (full mode), limit_ref_parked (eco mode), replica_phase_margin
+       (both modes), every corner.
    * - 35
      - ea_step and ea_alone held the gate with a voltage source and drove vfb from a
        controlled source.

@@ -194,7 +194,7 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 |---|---|---|
 | function | error_mv, refbuf_idle_na_*, refbuf_idle_pct_* | transient, both modes, largest error on the last 10 us of three load plateaus each |
 | loadstep | undershoot_mv, rise_mv, ripple_mv, vrb_sag_mv | 0 to 30 mA (eco 3 mA) at 100 us and back at 200 us, 1 us edges; rise above the level before each edge, peak-to-peak in the last 10 us before each edge and before the end |
-| stability | pm_deg | Middlebrook double injection at vfb on tumra_core, worst over 13 (eco) or 16 (full) loads from bleed-only up, 3 a decade |
+| stability | pm_deg | Middlebrook double injection at vfb on tumra_core, worst over 13 (eco) or 16 (full) loads from bleed-only up, 3 a decade. Node sets put conv_gate at vin and the switched plate at vss, and a 500 us transient stands in where Newton's method fails |
 | refbuf_loop | pm_deg | the same at fb_ref, at no load, a tenth of full load and full load |
 | lowline | shift_pct (a magnitude) | 30 mA, full mode, vin 2.0 V then 1.5 V |
 | linestep | deviation_mv | 30 mA, full mode, vin 1.6 to 2.5 V and back with 1 us edges |
@@ -208,7 +208,7 @@ tests in `tests/` on decks with known answers in `tests/cases/`.
 | ea_step | lag_down_ns, lag_up_ns, cap_down_ua, cap_up_ua, i100/i150 (uA and % of cap), ramp lags, gate_travel_mv | tumra_ea with the bias and the buffer, loaded by tumra_pass (drain on 1.2 V through 10 ohm, with the bleed), output current read through a zero-volt source, gate idle level through 150 kohm. vfb from a source through 20 ohm, the error stepped in 1 ns to 100, 150 and 400 mV and ramped at 30 mV/ns, both ways, 30 ns each. Current from 15 to 25 ns, lag from 100 mV of error to 63 % of it |
 | ea_alone | as ea_step | the same with the undrawn buffer replaced by its reservoir fed through 10 kohm, for the amplifier's own configuration |
 | bias_alone | settle_us | tumra_bias alone with its consumers, sink current within 5 % from a 10 us ramp |
-| limit_loop | pm_deg | command bench (`python -m measure.loops limit`, deck `benches/inner_loops.sp`): a copy of the simulated tumra_ea with xmconvinm's gate moved off conv, and Middlebrook double injection there, in the whole regulator at bleed-only load. Full mode is the limiter reference's working loop (vrb_slow forced across rppd). In eco mode xswconv leaves the rppd open, and the loop is measured as it stands, on leakage |
+| limit_loop | pm_deg (full), park_mv (eco) | command bench (`python -m measure.loops limit`, deck `benches/inner_loops.sp`): a copy of the simulated tumra_ea with xmconvinm's gate moved off conv, and Middlebrook double injection there, in the whole regulator at bleed-only load. Full mode is the limiter reference's working loop (vrb_slow forced across rppd). In eco mode xswconv opens the rppd and xswconvpark holds conv_gate at vin, so there is no loop, and the bench gives how far conv_gate sits below vin |
 | replica_loop | pm_deg | the same at xmrrep's gate (rgate to rep_top), the LCMFB triodes left on rgate, both modes |
 | model | undershoot_model_mv, undershoot_transistor_mv, undershoot_error_pct (a magnitude), psrr_10k_db, offset, regulation, noise, eco undershoot | command bench (`python -m model`): DC, AC, .noise and step runs of each block at the run's corner (`model/decks/`), the loop's equations in `model/loop.py`, and the loadstep deck itself stopped 10 us after the edge |
 | model_families (datasheet/tumra.toml) | undershoot against load, edge, load capacitance and mode | the model at typical, and the loadstep deck at 10 and 100 pF in both modes for comparison |

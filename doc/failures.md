@@ -479,34 +479,59 @@ nor gain at cold.
 
 ## Undershoot into 10 pF at slow_hot
 
-Not fixed. The 0 to 30 mA step into 10 pF gives 379 mV at slow_hot against 350 mV
-(undershoot_10p), and gave 426.4 mV with the 5.04 mm pass device of the fourth attempt against
-the limit cycle.
-With 10 pF the load's first 10 pC take the output down 350 mV within about 15 ns of the start
-of the edge. At bleed-only load the gate sits near vin less the pass device's threshold, and
-the amplifier must first carry it about 0.2 V, with a lag of 3.3 ns (pull-down, slow_hot) and
-its cap of about 40 uA into the gate's capacitance. Every larger pass device made it worse
-(441.4 mV with 5.4 mm), and the limit cycle needs the larger device. A higher idle current in
-the pass device or a faster pull-down at hot would shorten the gate's travel, and both are
-left for later work.
+The 0 to 30 mA step into 10 pF gave 379 mV at slow_hot against 350 mV (undershoot_10p), and
+426.4 mV with the 5.04 mm pass device of the fourth attempt against the limit cycle. With
+10 pF the load's first 10 pC take the output down 350 mV within about 15 ns of the start of the
+edge. At bleed-only load the gate sits near vin less the pass device's threshold, and the
+amplifier must first carry it about 0.2 V, with a lag of 3.3 ns (pull-down, slow_hot) and its
+cap of about 40 uA into the gate's capacitance.
+
+| Attempt | undershoot_10p, slow_hot | Cost | Run |
+|---|---|---|---|
+| xcshift 1.9 to 3.9 pF, a faster pull-down lag | 373.4 mV | tumra_ea 1740 um2 larger | signoff sim on a work tree on 77c9f55, tumra_ea redrawn |
+| Shunt from 17 to 22 diodes, so that the gate idles nearer conduction | 350.4 mV | quiescent_full 66.4 uA against 60 uA | the same |
+| Pass device at L = 0.4 um (the kit's minimum) instead of 0.45 um, W unchanged | 336.6 mV | quiescent_full up 0.18 uA | the same |
+| As the third, with bleed legs of 62 um instead of 58 um | 337.2 mV | none found: quiescent_full 58.60 uA, bleed 13.6 times the leakage at fast_hot | the same |
+
+The fourth is the fix. The shorter device has a ninth less gate area and more current for the
+same gate drive. At no load it left vout 0.3 mV higher, so the
+shunt drew 0.2 uA more, and the longer bleed legs take that back. Scratch decks on the
+extracted amplifier (not figures) showed why the amplifier could not do it alone: three more
+limiter units gave 354.6 mV but would lift the typical cap above 45 uA, and doubling M8 gave
+335.9 mV but doubles its idle current and the idle Gm.
 
 ## Limiter reference loop at the hot corners and in eco mode
 
-Not fixed. The limiter reference is a two-stage loop with a Miller capacitor (xcconv). Its
-input pair's tail follows IB, which grows about 2.5 times from typical to fast_hot, while its
-source device carries about 2 uA at every corner, so the capacitor's right-half-plane zero
-falls near the crossover. The loop bench gives 41.3 deg at slow_hot and 22.2 deg at fast_hot.
-In eco mode xswconv leaves the rppd open, the source device carries only leakage, and the loop
-has no margin at all. It settles with conv_gate at vin, which leaves the copy device off, as
-eco mode needs.
+The limiter reference is a two-stage loop with a Miller capacitor (xcconv). Its input pair's
+tail follows IB, which grows about 2.5 times from typical to fast_hot, while its source device
+carries about 2 uA at every corner, so the capacitor's right-half-plane zero fell near the
+crossover. The loop bench gave 41.3 deg at slow_hot and 22.2 deg at fast_hot. In eco mode
+xswconv leaves the rppd open, the source device carries only leakage, and the loop had no
+margin at all. It settled with conv_gate at vin, which leaves the copy device off, as eco mode
+needs.
 
-A nulling resistor in series with xcconv (rppd, about 100 kohm) gave 63.2 to 85.5 deg at every
-corner in full mode, and a small PMOS holding conv_gate at vin in eco mode parked the loop
-there. With either drawn into tumra_ea, the stability bench's eco operating points at typical
-settled off regulation at two of its 13 loads (vout 0.71 to 0.84 V), where the cell without
-them regulates at all 13. The bench takes each operating point from ngspice's own search, and
-the regulator has more than one DC solution in eco mode, so both cures wait for benches that
-start from a settled state.
+Fix: a nulling resistor (xrnull, rppd, about 100 kohm, above 1/gm of the source device at
+every corner) in series with xcconv, and a small PMOS (xswconvpark) that holds conv_gate at vin
+in eco mode, so that the reference is parked there and has no loop. With the pass device still
+at 0.45 um, limit_loop gave 65.7 deg (fast_hot) to 86.6 deg (slow_cold) in full mode, and
+conv_gate sat 0.10 to 0.47 mV below vin in eco mode (signoff sim of limit_loop at each corner on
+a work tree on 77c9f55). The eco half of limit_ref_phase_margin became limit_ref_parked, which
+holds conv_gate within 50 mV of vin.
+
+The first try of this fix was withdrawn, because with it the stability bench's eco operating
+points at typical settled off regulation. The next entry gives the cause, which was the bench.
+
+## Stability bench off regulation in eco mode
+
+With the nulling resistor and the park drawn, the stability bench at typical, eco, found
+operating points with vout at 0.71 to 0.91 V at two of its 13 loads. Newton's method and
+ngspice's gmin and source stepping failed there, and its default fallback, a 10 us transient
+from zero, left a half-started regulator with the switched plate charged to vrb. Node sets on
+vout, vfb and vrb alone did not help, and node sets on more nodes only moved the failure to
+other loads and corners. The bench now sets conv_gate at vin and the switched plate at vss, as
+in the settled state, and takes any fallback from a 500 us transient, as dcerror and
+refbuf_loop do with 100 us. The operating points then follow the load smoothly at typical and
+slow_cold (scratch decks, not figures), and every eco run of the bench regulates.
 
 ## Amplifier benches with a held gate and a controlled vfb
 
