@@ -110,7 +110,8 @@ PLATEAU_ECO := 0.3m,1m,3m
 PLATEAU_JOBS := 2
 plateau-grid: layout
 	@mkdir -p runs
-	@{ echo "# Written by make plateau-grid on $$(git describe --always --dirty): signoff sim of bench plateau on signoff/tumra.toml at $(PLATEAU_CORNERS), full mode to $(PLATEAU_FULL) A, eco to $(PLATEAU_ECO) A, fast = 0 (1 us edges) and 1 (30 mA/us), 10, 47 and 100 pF."; \
+	@describe=$$(git describe --always --dirty); \
+	{ echo "# Written by make plateau-grid on $$describe: signoff sim of bench plateau on signoff/tumra.toml at $(PLATEAU_CORNERS), full mode to $(PLATEAU_FULL) A, eco to $(PLATEAU_ECO) A, fast = 0 (1 us edges) and 1 (30 mA/us), 10, 47 and 100 pF."; \
 	  for corner in $(PLATEAU_CORNERS); do \
 	    for mode in 0:$(PLATEAU_FULL) 1:$(PLATEAU_ECO); do \
 	      eco=$${mode%%:*}; levels=$${mode#*:}; \

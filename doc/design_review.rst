@@ -568,8 +568,10 @@ worked cases by hand and simulated nothing. That change was withdrawn on cases 3
      - An eco park holding conv_gate at vin leaves both caps near 1 uA for 1 to 3 us after a
        change from eco to full, until the tail pulls conv_gate down.
      - minor
-     - Park withdrawn. A make-before-break feed into the limit node goes with the mode-change
-       work.
+     - The park was withdrawn then and is now drawn (case 34). In the review of cases 50 to
+       58 conv_gate came down in about 0.3 us at slow_cold, and vout through mode changes
+       moved by at most 1 mV against the cell without the park (scratch runs). A
+       make-before-break feed into the limit node goes with the mode-change work.
      - modeswitch (not built).
    * - 41
      - The gate and vout wire loads and the leakage figures were sized for the 3.6 mm array.
@@ -650,3 +652,88 @@ Found sound in that review: the 5.04 mm device's leakage against the bleed (8.2 
 DC error at slow_hot, low_line and the falling line step, the eco start-up at slow_cold, the
 phase margin at fast_hot, the unchanged knee at fast_cold, the model (nothing in it fixes the
 pass device's size) and the layout's DRC and LVS.
+
+The limiter reference's cure (nulling resistor and eco park), the 0.4 um pass device with the
+62 um bleed legs, and the stability bench's node sets and 500 us fallback went to a third
+reviewer with no part in them, with the requirements, the plan, the earlier reviews, the
+netlists and a ``make check`` run of the work tree. The reviewer worked cases by hand and ran
+about 40 scratch simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 50
+     - refbuf_loop at typical, eco, finds no operating point at 3 mA (its 100 us transient
+       fallback fails with a timestep too small), so refbuf_phase_margin has no value. Only
+       the cell with both the nulling resistor and the park does this.
+     - serious
+     - The buffer loop bench takes the stability bench's node sets. It gives 105.0 to
+       109.9 deg in eco mode.
+     - refbuf_phase_margin, every corner, both modes.
+   * - 51
+     - The stability bench's 500 us fallback is never used at the five corners, and if it
+       were, nothing would record it.
+     - minor
+     - Open. The inner loop benches fail on any transient fallback. The stability and buffer
+       loop benches do not yet, and the settled-state work on dcerror and refbuf_loop takes
+       this with it.
+     - stability, refbuf_loop.
+   * - 52
+     - The 0.4 um pass device has less Cgd, and the slow_cold limit cycle deepens slightly
+       (352.1 mV against 347.3 mV at its worst).
+     - minor
+     - Recorded in doc/failures.md. The plateau rows stay open.
+     - plateau_ripple, plateau_mean and their _fast rows.
+   * - 53
+     - undershoot_10p at slow_hot keeps 12.6 mV against 350 mV at the nominal cap, while a
+       3 sigma low cap adds about 24 mV (case 45), and the pass device's gate wiring is not
+       drawn yet.
+     - minor
+     - Open. No load step runs with mismatch, and tumra_pass is drawn later.
+     - undershoot_10p (nominal only).
+   * - 54
+     - dc_error_low at slow_hot is -35.6 mV, 4.4 mV inside the limit, and the change's own
+       figures quoted slow_cold.
+     - minor
+     - Records quote slow_hot.
+     - dc_error_low.
+   * - 55
+     - README, datasheet, amplifier notes, this table's case 40, the open list and the
+       crossings' standing still described the design before the change.
+     - minor
+     - Rewritten from the CI run of 69d7e4b. The crossings have not been rerun.
+     - signoff/pending as printed by CI.
+   * - 56
+     - limit_ref_parked had not passed a signoff run, because its 0.47 mV against 50 mV
+       tripped the sign-off's unit check.
+     - minor
+     - The limit loop bench prints park_mv as is (as_printed).
+     - limit_ref_parked.
+   * - 57
+     - Not from this change (the cells of 77c9f55 do the same): at bleed-only load into
+       10 pF, fast_hot, the change from full to eco lifts vout to 1.358 V, because vrb is
+       kicked up 72 mV as the reservoir switch opens, and the change from eco to full dips it
+       96 to 103 mV. At typical, 1.302 V and -67 mV.
+     - serious
+     - Open, with the mode-change work (the kick on vrb, make before break).
+     - modeswitch (not built).
+   * - 58
+     - Not from this change: the stability and buffer loop benches feed vin without the
+       0.1 ohm that the other benches have.
+     - minor
+     - Open, with the bench repairs.
+     - stability, refbuf_loop.
+
+Found sound in that review: the nulling resistor (about 100 kohm, against 11 to 25 kohm of
+1/gm in the source device at every corner, and no effect on the cap or the undershoot in a load
+step with it shorted), the park (no eco current, conv_gate 0.10 to 0.47 mV below vin), the node
+sets (every operating point converged without the fallback, and matched the level a transient
+settles to), the bleed against the pass device's leakage (13.6 times at fast_hot, 8.2 times at
+the ff, 125 C, wcs crossing), and the shorter device's quiescent current, phase margin, model
+agreement and eco release.

@@ -38,9 +38,7 @@ families and is compared with the transistors on the full-mode undershoot. The d
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true) of commit
-7cbe78d on 2026-12-25. It exited 0 after 2366 s on 8 cores, while `make plateau-grid` ran on six
-of them. The CI run of 1245381, whose circuits and benches are the same, took 1387 s on a
-machine shared only with short single-bench runs. tumra.toml ended SIGNOFF OPEN,
+69d7e4b on 2026-12-25. It exited 0 after 1412 s on 8 cores. tumra.toml ended SIGNOFF OPEN,
 tumra_bias.toml SIGNOFF PASS and tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated
 extracted, the other blocks as schematics with estimated wire loads. Every row that is not met
 stands in `signoff/pending`. Corners are the five locked ones, and each figure is the worst over
@@ -49,69 +47,74 @@ from `make plots`, are in `doc/datasheet.md`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | at most 40 mV | 12.3 | 13.4 | 17.9 | 6.2 | 8.2 | met |
-| undershoot (full, 100 pF) | at most 350 mV | 203 | 256 | 294 | 146 | 221 | met |
-| undershoot_eco (stretch) | at most 300 mV | 986 | 1067 | 1127 | 688 | 709 | missed |
-| phase_margin | at least 45 deg | 58.1 | 61.2 | 60.8 | 46.3 | 52.9 | met |
-| refbuf_phase_margin | at least 60 deg | 90.3 | 90.4 | 90.8 | 90.0 | 90.1 | met |
-| low_line | at most 1 % | 0.38 | 0.02 | 0.48 | 0.38 | 0.54 | met |
-| line_step | at most 100 mV | 60.9 | 57.3 | 75.5 | 49.2 | 63.3 | met |
-| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 19.1 | 20.4 | 15.5 | 23.2 | 21.2 | met |
-| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -30.0 | -31.2 | -34.7 | -23.5 | -25.3 | met |
-| startup_settle | at most 50 us | 22.5 | 44.2 | 27.0 | 15.3 | 13.0 | met |
-| startup_peak | at most 1.32 V | 1.215 | 1.202 | 1.211 | 1.212 | 1.227 | met |
+| function_typical, function | at most 40 mV | 11.3 | 12.4 | 16.6 | 6.7 | 7.0 | met |
+| undershoot (full, 100 pF) | at most 350 mV | 189 | 257 | 267 | 137 | 205 | met |
+| undershoot_eco (stretch) | at most 300 mV | 856 | 963 | 1080 | 592 | 618 | missed |
+| phase_margin | at least 45 deg | 57.7 | 61.0 | 60.9 | 46.0 | 52.9 | met |
+| refbuf_phase_margin | at least 60 deg | 90.3 | 90.4 | 90.8 | 90.0 | 90.2 | met |
+| low_line | at most 1 % | 0.37 | 0.04 | 0.45 | 0.37 | 0.52 | met |
+| line_step | at most 100 mV | 58.7 | 55.9 | 71.8 | 47.8 | 59.1 | met |
+| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 20.3 | 21.3 | 16.6 | 24.3 | 22.6 | met |
+| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -31.1 | -32.1 | -35.6 | -24.9 | -26.9 | met |
+| startup_settle | at most 50 us | 22.3 | 43.1 | 26.4 | 14.4 | 10.0 | met |
+| startup_peak | at most 1.32 V | 1.214 | 1.202 | 1.206 | 1.214 | 1.222 | met |
 | bias_startup | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
-| quiescent_eco | at most 8 uA | 7.00 | | | | | met |
+| quiescent_eco | at most 8 uA | 6.80 | | | | | met |
 | quiescent_full | at most 60 uA | 58.6 | | | | | met |
-| model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 9.5 | | | | | met |
-| psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.4 | 31.5 | 31.1 | 43.3 | 43.1 | missed at three corners |
-| undershoot_10p (project, full, 10 pF) | at most 350 mV | 257 | 262 | 379 | 179 | 248 | missed at slow_hot |
-| step_rise, step_rise_10p (project) | at most 350 mV | 169 | 192 | 205 | 129 | 145 | met |
-| step_ripple, step_ripple_10p (project) | at most 24 mV | 0.002 | 0.161 | 0.028 | 0.000 | 0.000 | met |
-| plateau_ripple (project, 1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 340.8 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
-| plateau_mean (project) | -40 to 40 mV | -8.5 | -120.1 | -12.9 | 6.2 | 6.3 | missed at slow_cold |
-| plateau_ripple_fast (project, 30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 347.3 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
-| plateau_mean_fast (project) | -40 to 40 mV | -7.2 | -118.0 | -11.3 | 6.2 | 6.3 | missed at slow_cold |
-| plateau_ripple_eco (project, 1 mA, 100 pF) | at most 24 mV | 6.3 | 11.9 | 37.7 | 4.2 | 1.8 | missed at slow_hot |
-| plateau_mean_eco (project) | -40 to 40 mV | -4.1 | -4.7 | -11.6 | 3.9 | -2.9 | met |
-| limit_ref_phase_margin (project, full / eco) | at least 45 deg | 48.0 / -77.2 | 61.2 / none | 41.3 / none | 47.7 / none | 22.2 / -71.4 | missed |
-| replica_phase_margin (project, both modes) | at least 45 deg | 85.9 | 88.1 | 86.5 | 84.5 | 84.5 | met |
+| model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 7.1 | | | | | met |
+| psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.9 | 32.6 | 32.8 | 43.3 | 43.2 | missed at three corners |
+| undershoot_10p (project, full, 10 pF) | at most 350 mV | 237 | 237 | 337 | 167 | 227 | met |
+| step_rise, step_rise_10p (project) | at most 350 mV | 160 | 182 | 195 | 122 | 140 | met |
+| step_ripple, step_ripple_10p (project) | at most 24 mV | 0.001 | 0.126 | 0.019 | 0.000 | 0.000 | met |
+| plateau_ripple (project, 1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 341.8 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
+| plateau_mean (project) | -40 to 40 mV | -7.7 | -123.9 | -12.1 | 6.7 | 6.8 | missed at slow_cold |
+| plateau_ripple_fast (project, 30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 352.1 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
+| plateau_mean_fast (project) | -40 to 40 mV | -6.5 | -122.2 | -10.7 | 6.7 | 6.8 | missed at slow_cold |
+| plateau_ripple_eco (project, 1 mA, 100 pF) | at most 24 mV | 6.8 | 10.9 | 35.6 | 3.7 | 1.6 | missed at slow_hot |
+| plateau_mean_eco (project) | -40 to 40 mV | -3.8 | -4.3 | -10.3 | 4.1 | -2.5 | met |
+| limit_ref_phase_margin (project, full) | at least 45 deg | 80.2 | 86.6 | 76.4 | 81.1 | 65.7 | met |
+| limit_ref_parked (project, eco, conv_gate below vin) | at most 50 mV | 0.24 | 0.14 | 0.10 | 0.12 | 0.47 | met |
+| replica_phase_margin (project, both modes) | at least 45 deg | 86.0 | 88.1 | 86.5 | 84.6 | 84.6 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
-| ea_lag_down (project) | at most 3 ns | 2.05 | 1.78 | 3.33 | 1.06 | 1.86 | missed at slow_hot |
-| ea_lag_up (project) | at most 3 ns | 2.50 | 2.13 | 3.89 | 1.66 | 2.83 | missed at slow_hot |
-| ea_cap_down (project) | 40 to 45 uA | 44.3 | 38.8 | 39.5 | 49.5 | 50.0 | missed at four corners |
-| ea_cap_up (project) | 40 to 45 uA | 44.6 | 39.5 | 40.1 | 50.3 | 50.3 | missed at three corners |
-| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.0 | 97.0 | 31.2 | 69.2 | 28.3 | missed at slow_cold |
+| ea_lag_down (project) | at most 3 ns | 2.05 | 1.78 | 3.33 | 1.06 | 1.87 | missed at slow_hot |
+| ea_lag_up (project) | at most 3 ns | 2.50 | 2.13 | 3.89 | 1.65 | 2.83 | missed at slow_hot |
+| ea_cap_down (project) | 40 to 45 uA | 44.2 | 38.8 | 39.5 | 49.5 | 50.0 | missed at four corners |
+| ea_cap_up (project) | 40 to 45 uA | 43.9 | 38.9 | 39.6 | 49.5 | 49.6 | missed at four corners |
+| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.7 | 97.5 | 31.6 | 69.8 | 28.6 | missed at slow_cold |
 | ea_knee_sharp_down, ea_knee_soft (project) | at most 90 %, at least 50 % | | | | | | met |
 
-In the limiter reference's eco runs "none" means that the bench gave no margin: the loop gain
-does not start flat or never falls through one. On the plateaus at slow_cold vout limit-cycles
-for as long as the load stays and settles after the release. The eco miss at slow_hot is a slow
-recovery after the release, not a limit cycle. doc/failures.md gives the causes and the four
-attempts at the limit cycle.
+On the plateaus at slow_cold vout limit-cycles for as long as the load stays and settles after
+the release. The eco miss at slow_hot is a slow recovery after the release, not a limit cycle.
+doc/failures.md gives the causes and the four attempts at the limit cycle. Against the CI run of
+7cbe78d, the pass device at L = 0.4 um brought undershoot_10p at slow_hot from 379 to 337 mV
+and the full-mode undershoot there from 294 to 267 mV, while the slow_cold plateau ripple grew
+by 1 to 12 mV (doc/failures.md).
 
-`make plateau-grid` ran the wider grid (300 cases) at 7cbe78d, transistors with both drawn cells
-extracted, and `runs/plateau_grid.txt` holds it. Full mode settles at every corner and level except slow_cold, where steps to 1, 3, 6, 10 and
-14 mA into 100 pF and to 1, 3 and 6 mA into 47 pF (at 1 us or 30 mA/us edges, as listed there)
-limit-cycle at 291 to 347 mV. No case into 10 pF cycles, and 20 and 30 mA settle. In eco mode
-the ripple after the release reaches 71 to 74 mV at slow_cold for 3 mA at 30 mA/us and 36 to
-38 mV at slow_hot for 0.3 and 1 mA.
+`make plateau-grid` ran the wider grid (300 cases) at 69d7e4b, transistors with both drawn
+cells extracted, and `runs/plateau_grid.txt` holds it. Full mode settles at every corner and
+level except slow_cold. There, steps to 6, 10 and 14 mA into 100 pF and to 6 mA into 47 pF with
+1 us edges, and steps to 1 to 14 mA into 100 pF and to 1 to 6 mA into 47 pF at 30 mA/us, limit-cycle
+at 303 to 352 mV, their mean 90 to 124 mV low. No case into 10 pF cycles, and 20 and 30 mA
+settle. In eco mode the ripple after the release reaches 56 to 58 mV at slow_cold for 3 mA at
+30 mA/us, and 33 and 36 mV at slow_hot for 0.3 and 1 mA (71 to 74 mV and 36 to 38 mV in the
+grid at 7cbe78d, with the 0.45 um pass device).
 
 The drawn cells, from the same run:
 
 | Cell | Configuration | DRC | LVS | Area | Block row |
 |---|---|---|---|---|---|
 | tumra_bias | signoff/tumra_bias.toml | clean | match | 5794 um2 | bias_alone_settle met at every corner (SIGNOFF PASS) |
-| tumra_ea | signoff/tumra_ea.toml | clean | match | 27920 um2 | the ea_alone rows, open where listed in `signoff/pending` |
+| tumra_ea | signoff/tumra_ea.toml | clean | match | 28226 um2 | the ea_alone rows, open where listed in `signoff/pending` |
 
 Four planted faults are caught in that run: a reservoir switch drawn at a tenth of its width
 (reservoir_switch), a bleed with half its squares (quiescent_eco), a bias mirror leg wired
 to the wrong net in the layout (LVS), and substrate ties turned into bare metal (our LU.b
 measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
-(`make crossings`, commit f8cd7eb, both drawn cells extracted). The circuits have not changed
-since, but the plateau, limit_loop and replica_loop benches and undershoot_10p were not run
-at the crossings, and their ea_step figures come from the earlier bench that held the gate with
-a source.
+(`make crossings`, commit f8cd7eb, both drawn cells extracted). They have not been rerun
+since the pass device went to 0.4 um and the limiter reference gained its nulling resistor and
+eco park. The plateau, limit_loop and replica_loop benches and undershoot_10p have never been
+run at the crossings, and their ea_step figures come from the earlier bench that held the gate
+with a source.
 
 ## Blocks
 
@@ -119,9 +122,9 @@ a source.
 |---|---|---|---|
 | tumra_bias | spice/tumra_bias.spice | vin vss eco nb_ref nb_ea pb_ea mode_eco mode_full | Weak-inversion beta multiplier with rhigh and a start-up leg, mode-switched mirror legs (designed for IB of 0.1 uA eco, 1.5 uA full at typical), two inverters buffering eco (drawn, `layout/tumra_bias.py`) |
 | tumra_refbuf | spice/tumra_refbuf.spice | vin vss vref fb_ref nb_ref mode_full vrb | 5T OTA in unity gain, tail 4 IB (6 IB in full mode), idles with no DC output current; reservoir at vrb of 4.4 pF hv NMOS gate plus 64 pF cmim switched in by mode_full |
-| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a shunt at vfb designed for about 25 uA with its own level shifter, series limiters on both output devices referenced to vrb across rppd (drawn, `layout/tumra_ea.py`) |
-| tumra_pass | spice/tumra_pass.spice | vin gate vout | sg13_hv_pmos 3.6 mm / 0.45 um in 360 fingers |
-| tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 3.19 uA at 1.2 V at typical (schematic, the model bench's bleed sweep in the CI run of b1b5b84) |
+| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a shunt at vfb designed for about 25 uA with its own level shifter, series limiters on both output devices referenced to vrb across rppd by a Miller-compensated loop with a nulling resistor, parked in eco mode (drawn, `layout/tumra_ea.py`) |
+| tumra_pass | spice/tumra_pass.spice | vin gate vout | sg13_hv_pmos 3.6 mm / 0.4 um in 360 fingers |
+| tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 2.98 uA at 1.2 V at typical (schematic, the model bench's bleed sweep in the CI run of 69d7e4b) |
 | tumra_core | spice/tumra.spice | vin vss vref eco vout vfb vrb vrb_ea fb_ref vin_bias | The five blocks and the wire loads between them, with both loops and the bias supply brought out for benches |
 | tumra | spice/tumra.spice | vin vss vref eco vout | tumra_core with its loops closed |
 
@@ -177,9 +180,10 @@ redraws the datasheet plots in `doc/` (about 20 minutes on one core).
 edges, into 10, 47 and 100 pF, and writes every case's figures to `runs/plateau_grid.txt`, failures
 included. A case that gives no figure is marked there and makes the target fail once all have run.
 It runs 300 simulations, two at a time (PLATEAU_JOBS). A settled case takes 10 to 45 s of one core
-and an oscillating one 5.5 to 8 minutes. The committed file is the whole grid at 7cbe78d, run
-with PLATEAU_JOBS=6 in about 46 minutes (Results above). Its first line says 7cbe78d-dirty,
-because the work tree then differed from that commit in documents and the open list only.
+and an oscillating one 5.5 to 8 minutes. The committed file is the whole grid at 69d7e4b, run
+with PLATEAU_JOBS=7 in 22 minutes (Results above). Its first line says 69d7e4b-dirty, because
+the target then truncated its own tracked output before it read the commit. The target now reads
+the commit first.
 
 ## Benches
 

@@ -477,6 +477,12 @@ was, and the plateau rows stay open. A cure needs damping between vout and the g
 not a compensation capacitor and costs neither gate slew at slow_hot, nor quiescent current,
 nor gain at cold.
 
+The fix for the 10 pF undershoot (next entry) shortened the pass device to 0.4 um, which cuts
+its Cgd by about a ninth and goes against the one cure found here. The cycle deepened slightly:
+341.8, 324.8 and 302.8 mV at 6, 10 and 14 mA into 100 pF against 340.8, 318.5 and 290.7 mV,
+and 352.1 mV against 347.3 mV at 3 mA and 30 mA/us (CI runs of 69d7e4b and 7cbe78d). A later
+cure therefore has somewhat further to go.
+
 ## Undershoot into 10 pF at slow_hot
 
 The 0 to 30 mA step into 10 pF gave 379 mV at slow_hot against 350 mV (undershoot_10p), and
