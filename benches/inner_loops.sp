@@ -24,10 +24,9 @@ iinject 0 inject dc 0 ac 0
 vsense inject loop_in 0
 xdut vin 0 vref eco vout vout vrb vrb vrb vin loop_out loop_in ${core}
 
-* REGULATING STATE
-* as in the stability bench: conv_gate at vin and the switched plate at vss
-.nodeset v(vout)=1.2 v(vrb)=1.2 v(xdut.xrefbuf.res_plate)=0 v(xdut.xea.conv_gate)={vdd} v(xdut.gate)={vdd-0.6}
-+ v(xdut.xea.up)=0.57 v(xdut.xea.down)=0.57
+.include ${regulating}
+* the gate and the output devices' drains near idle as well
+.nodeset v(xdut.gate)={vdd-0.6} v(xdut.xea.up)=0.57 v(xdut.xea.down)=0.57
 
 .control
 set appendwrite

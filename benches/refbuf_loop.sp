@@ -22,10 +22,9 @@ iinject 0 inject dc 0 ac 0
 vsense inject fbref 0
 xdut vin 0 vref eco vout vout vrb vrb fbref vin tumra_core
 
-* REGULATING STATE
-* as in the stability bench: without the node sets the 100 us transient fallback failed at
-* typical, eco, once the limiter reference was parked in eco
-.nodeset v(vout)=1.2 v(vrb)=1.2 v(xdut.xrefbuf.res_plate)=0 v(xdut.xea.conv_gate)={vdd}
+* without these the 100 us transient fallback failed at typical, eco, once the limiter
+* reference was parked in eco
+.include benches/regulating.inc
 
 .control
 * Eco idles at a few nA, where Newton's method settled on a point with vout near 0.86 V

@@ -24,14 +24,12 @@ iinject 0 inject dc 0 ac 0
 vsense inject vfb 0
 xdut vin 0 vref eco vout vfb vrb vrb vrb vin tumra_core
 
-* REGULATING STATE
-* From its default start the solver misses the regulating solution at a few eco loads, and
-* ngspice's default fallback, a 10 us transient, leaves vout at 0.2 to 0.9 V. The node sets
-* (conv_gate parked at vin, the switched plate at vss) and a 500 us fallback from power-up
-* give the settled regulating state in both modes.
-.nodeset v(vout)=1.2 v(vfb)=1.2 v(vrb)=1.2 v(xdut.xrefbuf.res_plate)=0 v(xdut.xea.conv_gate)={vdd}
+.include benches/regulating.inc
+.nodeset v(vfb)=1.2
 
 .control
+* where Newton's method still fails, a 500 us transient from power-up, so that the fallback
+* gives a settled state
 optran 1 1 1 100n 500u 0
 
 * bleed only, then 3 points a decade up to 3 mA (eco) or 30 mA (full)

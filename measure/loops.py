@@ -9,6 +9,7 @@ from . import figures, netlist, raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "inner_loops.sp")
+REGULATING = os.path.join(ROOT, "benches", "regulating.inc")
 TOP = os.path.join(ROOT, "spice", "tumra.spice")
 TARGET = 1.2
 
@@ -100,7 +101,8 @@ def run_loop(label, corner, eco, cells, top, deck):
     with open(opened, "w") as handle:
         handle.write(text)
     deck = string.Template(deck).substitute(header=corner.header, netlist=corner.netlist, opened=opened, eco=eco,
-                                            core=core, raw=f"{name}.raw", start=f"{START_HZ:g}")
+                                            core=core, raw=f"{name}.raw", start=f"{START_HZ:g}",
+                                            regulating=REGULATING)
     with open(os.path.join(corner.folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     plots = spice.run_file(corner, name, f"{name}.raw")

@@ -82,7 +82,8 @@ xmconvsrc conv conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p p
 xmconvcopy limit conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrconv conv conv_low vss rppd w=0.5u l=57.7u b=19
 xswconv conv_low mode_full vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* Eco mode: conv_gate parked at vin, copy off, loop idle
+* Eco mode: conv_gate parked at vin, copy off, loop idle. Same 2u/0.5u as xswlimeco, far
+* stronger than the pair's tail that it holds off.
 xswconvpark conv_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Senses vrb through a 1 us filter, so that the cap does not follow vrb's sag in a step.
 xrconvfilter vrb vrb_slow vss rhigh w=0.5u l=92u b=3

@@ -140,20 +140,23 @@ The command bench `model` in `signoff/tumra.toml` runs all of this at each corne
 load-step bench itself for the same edge, and prints both undershoots and their difference as a
 magnitude. The specification's limit of 20 % binds at typical.
 
-Full-mode undershoot, 0 to 30 mA in 1 us into 100 pF, from the CI run of aa981a6:
+Full-mode undershoot, 0 to 30 mA in 1 us into 100 pF, from the CI run of 69d7e4b (model, and
+transistors with the drawn cells extracted):
 
 | Corner | Model | Transistors | Difference |
 |---|---|---|---|
-| typical | 222.6 mV | 203.2 mV | 9.5 % |
-| slow_cold | 202.2 mV | 256.1 mV | 21.0 % |
-| slow_hot | 337.0 mV | 293.6 mV | 14.8 % |
-| fast_cold | 154.6 mV | 146.2 mV | 5.8 % |
-| fast_hot | 244.9 mV | 220.7 mV | 11.0 % |
+| typical | 202.6 mV | 189.1 mV | 7.1 % |
+| slow_cold | 184.2 mV | 257.0 mV | 28.3 % |
+| slow_hot | 302.8 mV | 266.5 mV | 13.6 % |
+| fast_cold | 140.8 mV | 137.0 mV | 2.8 % |
+| fast_hot | 225.2 mV | 205.0 mV | 9.8 % |
 
-At slow_cold the first dip agrees within 5 mV, but the transistors keep ringing through the
-edge with growing swings, and their lowest point (256 mV) comes in a later cycle. The model's
-ringing decays, so it reads 21 % low there. The other modes and loads at typical, from
-`signoff sim datasheet/tumra.toml model_families --corner typical` at ee18f5a (`make plots`):
+At slow_cold the model reads 28 % low. In the CI run of aa981a6 (0.45 um pass device, 21 %
+there) the first dip agreed within 5 mV, but the transistors kept ringing through the edge with
+growing swings and reached their lowest point in a later cycle, while the model's ringing
+decays. The waveforms of the later run have not been read. The other modes and loads at typical, from
+`signoff sim datasheet/tumra.toml model_families --corner typical` at ee18f5a (`make plots`, 0.45 um
+pass device, not rerun since):
 
 | Mode, load capacitance | Model | Transistors | Difference |
 |---|---|---|---|

@@ -539,6 +539,35 @@ in the settled state, and takes any fallback from a 500 us transient, as dcerror
 refbuf_loop do with 100 us. The operating points then follow the load smoothly at typical and
 slow_cold (scratch decks, not figures), and every eco run of the bench regulates.
 
+## Buffer loop bench without an operating point in eco mode
+
+With the nulling resistor and the park, refbuf_loop at typical, eco, found no operating point at
+3 mA. Newton's method, gmin and source stepping failed, and its 100 us transient fallback
+stopped with a timestep too small, so refbuf_phase_margin had no value and the configuration
+failed (`make check` on the work tree, and the independent review). The cell with only one of
+the two changes converged. The bench now takes the stability bench's node sets, shared in
+`benches/regulating.inc`, and gives 105.0 to 109.9 deg in eco mode (CI run of 69d7e4b). At
+slow_cold, eco, it still reaches its operating point through the 100 us fallback.
+
+## Planted bleed fault no longer applied
+
+The bleed's legs went from 58 to 62 um, and the planted fault's patch still named the 58 um
+lines, so it no longer applied to a copy. The patch now halves the 62 um legs, and the
+quiescent_eco row catches it (CI run of 69d7e4b).
+
+## Parked-gate figure taken for a unit error
+
+limit_ref_parked first read 0.10 to 0.47 mV against its 50 mV limit, and the sign-off took a
+figure a hundred times under its limit for one printed in the wrong unit, so the row failed
+without a value. The figure is right (conv_gate within half a millivolt of vin), so the limit
+loop bench names park_mv as printed.
+
+## Plateau grid always marked dirty
+
+`make plateau-grid` opened its tracked output file before it ran `git describe --dirty`, so
+its first line named every run as a dirty tree (7cbe78d-dirty and 69d7e4b-dirty, though the
+second ran on a clean work tree). The target now reads the commit before it writes.
+
 ## Amplifier benches with a held gate and a controlled vfb
 
 The amplifier's block benches held the gate with a voltage source and drove vfb from vrb with
