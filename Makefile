@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
 
-.PHONY: all sim test check signoff pending crossings plateau-grid venv clean layout rules pictures plots
+.PHONY: all sim test check signoff pending crossings plateau-grid cap-sweep venv clean layout rules pictures plots
 
 all: check
 
@@ -127,6 +127,10 @@ plateau-grid: layout
 	  done; } > runs/plateau_grid.txt; \
 	cat runs/plateau_grid.txt; \
 	if grep -q '^NO FIGURE' runs/plateau_grid.txt; then echo "a plateau case gave no figure"; exit 1; fi
+
+# output-current cap swept on the extracted amplifier at the cold and hot corners, outside CI; the log is committed
+cap-sweep: layout
+	python3 tools/cap_sweep.py --out runs/cap_sweep.txt
 
 clean:
 	rm -rf build
