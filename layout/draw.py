@@ -39,6 +39,7 @@ TRACK = 0.3   # Metal2 track and Metal3 column width
 PITCH = 0.6   # track and column pitch
 PAD = 0.4     # via landing on either metal
 STUB = 0.16   # Metal1 stub width, as the PCell's source and drain strips
+SHIELD = "shield"  # a vss track or column between two nets
 
 
 class Device:
@@ -158,12 +159,14 @@ class Sheet:
 
 class Channel:
     """Metal2 tracks beside a row, one for each net, nearest the row first, with a tap beyond them.
-    A net of None leaves its track empty."""
+    A net of None leaves its track empty, and SHIELD makes it a vss shield."""
 
     def __init__(self, sheet, nets, first, direction, tap):
         self.sheet = sheet
-        self.y = {net: first + direction * PITCH * number for number, net in enumerate(nets)}
-        self.span = {net: [] for net in nets}
+        heights = [first + direction * PITCH * number for number in range(len(nets))]
+        self.y = {net: y for net, y in zip(nets, heights) if net != SHIELD}
+        self.span = {net: [] for net in self.y}
+        self.shields = [y for net, y in zip(nets, heights) if net == SHIELD]
         self.tap = tap
 
     def connect(self, net, x, y):
@@ -262,11 +265,46 @@ def columns(sheet, channels, places, ends=None):
             raise KeyError(f"net {net} spans {len(items)} channels and has no column")
         x = places[net]
         for y, low, high in items:
-            sheet.line("Metal2", min(low, x) - PAD / 2, y, max(high, x) + PAD / 2, y, TRACK)
+            # A track whose only pin sits under its column is no longer than the landing, which is below the
+            # Metal2 minimum area (M2.d), so it runs on to the right.
+            left, right = min(low, x) - PAD / 2, max(high, x) + PAD / 2
+            sheet.line("Metal2", left, y, max(right, left + 0.6), y, TRACK)
             sheet.via2(x, y)
         heights = [item[0] for item in items] + list(ends.get(net, []))
         sheet.line("Metal3", x, min(heights), x, max(heights), TRACK)
     return tracks
+
+
+def shields(sheet, channels, places, tracks, ends, vss, columns, taps):
+    """vss shields in the channels and between the columns, each as long as its neighbours within two pitches.
+    Shield tracks reach the vss column at x = vss. Shield columns stand at the x in columns and land on
+    the vss tap strips at the heights in taps."""
+    spans = {}
+    for net, items in tracks.items():
+        heights = [y for y, _, _ in items] + list(ends.get(net, []))
+        if len(heights) > 1 and net in places:
+            spans[net] = (min(heights), max(heights))
+
+    for channel in channels:
+        for y in channel.shields:
+            xs = [vss]
+            for net, track in channel.y.items():
+                if abs(track - y) < 2 * PITCH + 0.001 and channel.span.get(net):
+                    xs += channel.span[net] + ([places[net]] if net in spans else [])
+            sheet.line("Metal2", min(xs) - PAD / 2, y, max(xs) + PAD / 2, y, TRACK)
+            sheet.via2(vss, y)
+
+    for x in columns:
+        reach = [spans[net] for net in spans if abs(places[net] - x) < 2 * PITCH + 0.001]
+        if not reach:
+            continue
+        low, high = min(item[0] for item in reach), max(item[1] for item in reach)
+        landings = [y for y in taps if low <= y <= high]
+        if not landings:
+            landings = [min(taps, key=lambda y: min(abs(y - low), abs(y - high)))]
+        for y in landings:
+            sheet.stack(x, y)
+        sheet.line("Metal3", x, min(landings + [low]), x, max(landings + [high]), TRACK)
 
 
 def tap_column(sheet, x, tap, tracks):

@@ -157,7 +157,7 @@ def capacitor(sheet, name, x, y):
 
 # ROWS
 def row_nets(entries, tap):
-    """Tracks below and above a row in order of use, with an empty track either side of a slewing node."""
+    """Tracks below and above a row in order of use, spaced as separation() asks."""
     below, above = [], []
     for entry in entries:
         if len(entry) == 7:
@@ -170,13 +170,20 @@ def row_nets(entries, tap):
             target = below if side == "down" else above
             if net == tap or net in target:
                 continue
-            if net in SLEWING:
-                if target and target[-1] is not None:
-                    target.append(None)
-                target += [net, None]
-            else:
-                target.append(net)
-    return [nets[:-1] if nets and nets[-1] is None else nets for nets in (below, above)]
+            if target:
+                target += separation(target[-1], net)
+            target.append(net)
+    return below, above
+
+
+def separation(first, second):
+    """Empty tracks and shields between two neighbouring nets."""
+    moving = SLEWING | SHIELDED
+    if first in moving and second in moving and SHIELDED & {first, second}:
+        return [None, draw.SHIELD, None]
+    if moving & {first, second}:
+        return [None]
+    return []
 
 
 def centroids(stack, letters, legend):
@@ -195,6 +202,10 @@ def centroids(stack, letters, legend):
 
 # PLACEMENT
 SLEWING = {"up", "down", "common", "shift_fb", "gate", "mirror"}
+# A shielded net has a vss shield, with an empty track either side of it, between it and every other
+# moving net. The empty tracks keep the shield's own load small. full_up and full_down follow up and down
+# through the full-mode resistors.
+SHIELDED = {"up", "down", "common", "full_up", "full_down"}
 # Three two-finger units each, so that every drain strip on up and down is shared.
 CORE = ("-ABB-AAB-", {"A": "xm6", "B": "xm7"})
 OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
@@ -208,14 +219,47 @@ MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
 INPUTS = ("-ABCCBA-", {"A": "xm1", "B": "xm2", "C": "xm4"})
 SHIFTER = ("-AA-", {"A": "xm3"})
 
-# One Metal3 column for each net that leaves its channel. The nodes on the slewing path keep an empty
-# column and track on either side, because coupling between neighbours was most of their extracted load.
-COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, "up", None,
-           "down", None, "common", None, "gate", None, "mirror", None, "rgate", "shift_ref", "shift_shunt",
-           "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null",
-           "vrb_slow", "conv_low", "ref_stack", "ref_top", "ref_mid", "ref_low", "ref_full",
-           "rep_stack", "rep_top", "rep_low", "full_up", "full_down"]
+# One Metal3 column for each net that leaves its channel, spaced as the channels are. Coupling between
+# up, down and common, which move in opposite directions, tipped a limit cycle at slow_cold.
+S = draw.SHIELD
+COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None, "shift_fb", None, S, None, "up",
+           None, S, None, "down", None, S, None, "common", None, S, None, "gate", None, "mirror", None,
+           "rgate", "shift_ref", "shift_shunt", "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "ref_stack",
+           "ref_top", "ref_mid", "ref_low", "ref_full", "rep_stack", "rep_top", "rep_low",
+           None, S, None, "full_up", None, S, None, "full_down", None, S, None,
+           # limit reference
+           "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
+
+
+# LIMIT REFERENCE
+# Its devices are placed from here only, at the right-hand end of the rows that they share or in rows of
+# their own, so that the section can be redrawn alone. The limit diode xmlimdiode sits in LIMITERS.
+def reference_pmos():
+    return mos("xswconvpark") + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout")
+
+
+def reference_switch():
+    return mos("xswconv")
+
+
+def reference_pair():
+    return mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp")
+
+
+def reference_null():
+    return [resistor("xrnull", 90)]
+
+
+def reference_filter():
+    return [resistor("xrconvfilter", 90)]
+
+
+def reference_resistor():
+    return [resistor("xrconv", 90)]
+
+
+REFERENCE_CAPACITORS = ["xcconvfilter", "xcconv"]
 
 
 def main():
@@ -253,17 +297,17 @@ def main():
 
     # FILTER AND TAIL RESISTORS
     ptap()
-    row([resistor("xrtail", 90), resistor("xrnull", 90)], "vss", gap=0.6)
+    row([resistor("xrtail", 90)] + reference_null(), "vss", gap=0.6)
     ptap()
-    row([resistor("xrconvfilter", 90)], "vss")
+    row(reference_filter(), "vss")
     ptap()
 
     # PMOS ROW AT VIN
     # The well clears the ptap strips on either side by 2 um.
     _, ties = well("vin", [
-        mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco") + mos("xswconvpark")
-        + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2")
-        + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout") + group(MIRROR, "vin")],
+        mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
+        + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2") + group(MIRROR, "vin")
+        + reference_pmos()],
         2.0)
     sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
     sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
@@ -276,17 +320,17 @@ def main():
     ptap()
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
-    row(mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswconv") + mos("xswref")
-        + mos("xmsink2") + mos("xmsinkshunt") + group(REPLICA_PAIR, "vss"), "vss")
+    row(mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswref") + mos("xmsink2") + mos("xmsinkshunt")
+        + group(REPLICA_PAIR, "vss") + reference_switch(), "vss")
     ptap()
     row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss"), "vss")
     ptap()
-    # full-mode resistors first, so that up and down end near their columns
-    row([resistor("xr1full", 90), resistor("xr1", 90, 4)]
-        + mos("xmconvtail") + mos("xmconvinm") + mos("xmconvinp"), "vss", gap=0.6)
+    # Full-mode resistors first, and xr1 and xr2 turned so that both their ends face the columns, which
+    # keeps up, down and common short.
+    row([resistor("xr1full", 90), resistor("xr1", 270, 4)] + reference_pair(), "vss", gap=0.6)
     ptap()
     # M3's sink sits here, below the input wells, which keeps the shift_fb column short.
-    row(mos("xmsink3") + [resistor("xr2full", 90), resistor("xr2", 90, 4)], "vss", gap=0.6)
+    row(mos("xmsink3") + [resistor("xr2full", 90), resistor("xr2", 270, 4)], "vss", gap=0.6)
     ptap()
     sheet.box("Metal1", SPINE[0], ends["vss"][first], SPINE[1], ends["vss"][-1])
     sheet.label("Metal1", "vss", sum(SPINE) / 2, ends["vss"][first])
@@ -302,14 +346,14 @@ def main():
     ptap()
     row([resistor("xrref", 90, 3), resistor("xrreffull", 90)], "vss", gap=0.6)
     ptap()
-    row([resistor("xrconv", 90)], "vss")
+    row(reference_resistor(), "vss")
     ptap()
 
     # CAPACITORS
     # stacked at the right, over the empty ends of the upper rows, each with its Metal4 leads at its own height
     plates = {}
     y = vrb_bottom + 1.0
-    for name in ["xcshift", "xcconvfilter", "xcconv"]:
+    for name in ["xcshift"] + REFERENCE_CAPACITORS:
         w, l = NETLIST_DEVICES[name][2]["w"], NETLIST_DEVICES[name][2]["l"]
         for net, place in capacitor(sheet, name, RIGHT - w - 1.0, y).items():
             plates.setdefault(net, []).append(place)
@@ -321,7 +365,9 @@ def main():
 
     # WIRING
     stack.draw()
-    places = {net: 0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS) if net}
+    taps = list(ends["vss"])
+    places = {net: 0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS) if net not in (None, S)}
+    shield_columns = [0.6 + draw.PITCH * number for number, net in enumerate(COLUMNS) if net == S]
     for net in ends:
         for y in ends[net]:
             sheet.stack(places[net], y)
@@ -336,6 +382,7 @@ def main():
         if len(heights) + len(ends.get(net, [])) == 1:
             ends.setdefault(net, []).append(heights[0] + 1.0)
     tracks = draw.columns(sheet, stack.channels, places, ends)
+    draw.shields(sheet, stack.channels, places, tracks, ends, places["vss"], shield_columns, taps)
     top = max(max([y for y, _, _ in tracks.get(net, [])] + ends.get(net, [0])) for net in PORTS)
     for net in PORTS:
         heights = [y for y, _, _ in tracks.get(net, [])] + ends.get(net, [])

@@ -166,7 +166,9 @@ Two commands do all the set-up:
 
 `make layout` writes the drawn cells' GDS to `build/layout/` (never committed), `make rules`
 measures LU.b and the wide-metal spacing rules on them, and `make pictures` redraws the PNGs in
-`doc/`. There is no clocked logic in TUMRA. The mode inverters are transistors inside
+`doc/`. `python3 tools/net_caps.py NETLIST NET...` totals the ground and coupling capacitance of
+the named nets in an extracted netlist, such as build/signoff/CONFIG.sim.BENCH/netlists/tumra_ea.spice.
+There is no clocked logic in TUMRA. The mode inverters are transistors inside
 tumra_bias, so there is no RTL and no digital flow.
 
 `make crossings` runs block benches at crossings of the specification's ranges (slow and cold

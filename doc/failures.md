@@ -259,6 +259,30 @@ the output mirror's well and the input wells, with the LCMFB resistors beside it
 common, shift_fb and gate keep an empty column and track on either side. Their wiring fell to
 47, 55, 59, 45 and 23 fF, and the undershoot to 229 mV.
 
+The empty tracks and columns beside up, down and common still left them coupled to each other and
+to full_up and full_down (34 fF among the five, 13 fF of it between the full_up and full_down
+columns), and that coupling tipped the slow_cold limit cycle of a later entry. Those five nets now
+have a vss shield, with an empty track on either side of it, wherever they run beside another
+moving net, in the channels and between the Metal3 columns. xr1 and xr2 are turned so that both
+their ends face the columns, which took about 85 um of Metal2 off each of up and down. In the
+ea_step bench at typical, full mode (tools/net_caps.py on the extracted netlist):
+
+| Net or pair | Before (fF) | After (fF) |
+|---|---|---|
+| up, total | 40.6 | 35.1 |
+| down, total | 42.8 | 37.1 |
+| common, total | 59.5 | 48.3 |
+| up to down | 7.0 | 0.7 |
+| up and down to common | 8.1 | 5.9 |
+| full_up to full_down | 12.9 | 0.1 |
+| among the five nets | 34.0 | 10.9 |
+
+Most of what remains is inside the devices, between the drain and source strips of the triode
+devices and the full-mode switches. A shield right beside each net, without the empty tracks,
+cut the coupling as far but raised the totals to 69, 66 and 78 fF, and the pull-up lag in
+ea_step at typical from 2.50 to 3.01 ns. With the empty tracks the lags are 1.95 / 2.37 ns
+(2.05 / 2.50 ns before). The cell grew from 243.33 to 255.93 um in height.
+
 ## Tie reach over the tall core row
 
 With every small NMOS in the core row, the spaced tracks above it grew to about 20 um, and our
