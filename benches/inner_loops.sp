@@ -31,7 +31,7 @@ xdut vin 0 vref eco vout vout vrb vrb vrb vin loop_out loop_in ${core}
 .control
 set appendwrite
 op
-write ${raw} v(vin) v(vout) v(vrb) v(loop_out) v(xdut.xea.conv_gate)
+write ${raw} v(vin) v(vout) v(vrb) v(loop_out) v(xdut.xea.conv_gate) v(xdut.xea.cref_gate)
 ac dec 10 ${start} 1g
 write ${raw} v(loop_out) v(inject) i(vinject) i(vsense)
 alter vinject ac = 0

@@ -211,10 +211,14 @@ CORE = ("-ABB-AAB-", {"A": "xm6", "B": "xm7"})
 OUTPUT_PAIR = ("-ABBA-", {"A": "xm5", "B": "xm8"})
 TRIODE = ("-ABCCBA-", {"A": "xmr1", "B": "xmr2", "C": "xmrrep"})
 REPLICA_PAIR = ("-ABBA-", {"A": "xmref1", "B": "xmcg"})
-# 21 and 22 units in mirrored pairs about slot 23 of 47, with the odd three of xmlimup (slots 21, 22 and 26)
-# balanced by the diode and three inner dummies
-LIMITERS = ("-ABBAABBAABBAABBAABBB" + "CAA---A" + "BBBAABBAABBAABBAABBA-",
-            {"A": "xmlimup", "B": "xmlimdown", "C": "xmlimdiode"})
+# 21 and 22 units in mirrored pairs about slot 24 of 49, with the odd three of xmlimup (slots 22, 23 and 27)
+# balanced by four inner dummies
+LIMITERS = ("-ABBAABBAABBAABBAABBB" + "-AA---A" + "BBBAABBAABBAABBAABBA-",
+            {"A": "xmlimup", "B": "xmlimdown"})
+# the limit diode's four series devices, four units each, in the row beside the limiters
+DIODE = ("-CDEFFEDCCDEFFEDC-", {"C": "xmlimdiode1", "D": "xmlimdiode2", "E": "xmlimdiode3", "F": "xmlimdiode4"})
+CAP_PAIR = ("-BBABBBBABB-", {"A": "xmcrefa", "B": "xmcrefb"})
+CAP_LOAD = ("-AAABAAA-", {"A": "xmcrefla", "B": "xmcreflb"})
 MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
 INPUTS = ("-ABCCBA-", {"A": "xm1", "B": "xm2", "C": "xm4"})
 SHIFTER = ("-AA-", {"A": "xm3"})
@@ -227,16 +231,27 @@ COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None,
            "rgate", "shift_ref", "shift_shunt", "limit_up", "limit_down", "limit", "out_tail", "lim_eco", "ref_stack",
            "ref_top", "ref_mid", "ref_low", "ref_full", "rep_stack", "rep_top", "rep_low",
            None, S, None, "full_up", None, S, None, "full_down", None, S, None,
-           # limit reference
-           "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow"]
+           # flat and cap references
+           "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow", "cap_tap", "ptat",
+           "cref_tail", "cref_diode", "cref_out", "cref_gate", "limit_mid1", "limit_mid2", "limit_mid3"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
 
 
-# LIMIT REFERENCE
-# Its devices are placed from here only, at the right-hand end of the rows that they share or in rows of
-# their own, so that the section can be redrawn alone. The limit diode xmlimdiode sits in LIMITERS.
+# FLAT AND CAP REFERENCES
+# Their devices are placed from here only, at the right-hand end of the rows that they share or in rows of
+# their own, so that the section can be redrawn alone. The limit diode sits in DIODE.
 def reference_pmos():
-    return mos("xswconvpark") + mos("xmconvsrc") + mos("xmconvcopy") + mos("xmconvload") + mos("xmconvout")
+    return mos("xswconvpark") + mos("xmconvsrc") + mos("xmconvload") + mos("xmconvout")
+
+
+def cap_pmos(group):
+    copy = mos("xmcrefcopy", 4)
+    return [group(CAP_PAIR, "vin"),
+            mos("xmcreftail") + copy[:2] + mos("xmcrefdiode") + mos("xmcrefsrc") + copy[2:] + mos("xswcrefpark")]
+
+
+def cap_nmos(group):
+    return group(CAP_LOAD, "vss") + mos("xmcrefgain") + mos("xswcrefoff")
 
 
 def reference_switch():
@@ -259,7 +274,11 @@ def reference_resistor():
     return [resistor("xrconv", 90)]
 
 
-REFERENCE_CAPACITORS = ["xcconvfilter", "xcconv"]
+def cap_resistors():
+    return [resistor("xrtap", 90), resistor("xrcref", 90)]
+
+
+REFERENCE_CAPACITORS = ["xcconvfilter", "xcconv", "xccref"]
 
 
 def main():
@@ -307,7 +326,7 @@ def main():
     _, ties = well("vin", [
         mos("xmfeed1") + mos("xmfeed2") + mos("xmfeed3") + mos("xmlimeco") + mos("xswlimeco")
         + mos("xmpref1") + mos("xmpref2") + mos("xmprep1") + mos("xmprep2") + group(MIRROR, "vin")
-        + reference_pmos()],
+        + reference_pmos()] + cap_pmos(group),
         2.0)
     sheet.box("Metal1", SPINE[0], ties[0], SPINE[1], ties[-1])
     sheet.label("Metal1", "vin", sum(SPINE) / 2, ties[-1])
@@ -320,8 +339,10 @@ def main():
     ptap()
     row(group(LIMITERS, "vss"), "vss", gap=0.0)
     ptap()
+    row(group(DIODE, "vss"), "vss")
+    ptap()
     row(mos("xsw1", 2) + mos("xsw2", 2) + mos("xswtail") + mos("xswref") + mos("xmsink2") + mos("xmsinkshunt")
-        + group(REPLICA_PAIR, "vss") + reference_switch(), "vss")
+        + group(REPLICA_PAIR, "vss") + reference_switch() + cap_nmos(group), "vss")
     ptap()
     row(mos("xmref2") + group(CORE, "vss") + mos("xmrep") + group(OUTPUT_PAIR, "vss") + group(TRIODE, "vss"), "vss")
     ptap()
@@ -347,6 +368,8 @@ def main():
     row([resistor("xrref", 90, 3), resistor("xrreffull", 90)], "vss", gap=0.6)
     ptap()
     row(reference_resistor(), "vss")
+    ptap()
+    row(cap_resistors(), "vss", gap=0.6)
     ptap()
 
     # CAPACITORS

@@ -16,11 +16,13 @@ TARGET = 1.2
 # bench, loop node, the node that its moved gate drives
 LOOPS = {
     "limit": ("conv", "conv_mirror"),
+    "cap": ("ptat", "cref_out"),
     "replica": ("rgate", "rep_top"),
 }
-# In eco mode xswconv opens the limiter's rppd and xswconvpark holds conv_gate at vin, so the
-# limiter reference has no loop there. Its eco figure is how far conv_gate sits below vin.
-PARKED = {"limit": "v(xdut.xea.conv_gate)"}
+# In eco mode xswconv opens the flat reference's rppd, and xswconvpark and xswcrefpark hold conv_gate
+# and cref_gate at vin, so neither reference has a loop there. Their eco figure is how far the gate
+# sits below vin.
+PARKED = {"limit": "v(xdut.xea.conv_gate)", "cap": "v(xdut.xea.cref_gate)"}
 # The sweep must start on the flat part of the loop gain, since the phase is unwrapped from there.
 START_HZ = 1e-3
 FLAT_DEG = 30.0

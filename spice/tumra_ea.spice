@@ -61,7 +61,11 @@ xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88
 * 21 and 22 limit units in series with the output devices' sources, all referred to out_tail
 xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
 xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
-xmlimdiode limit limit out_tail vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* limit diode: 16 units, four in series four times, the W/L of one unit at 16 times its area for matching
+xmlimdiode1 limit limit limit_mid1 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xmlimdiode2 limit_mid1 limit limit_mid2 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xmlimdiode3 limit_mid2 limit limit_mid3 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xmlimdiode4 limit_mid3 limit out_tail vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 * Eco mode: a shared 156 kohm source resistor softens the transfer against the eco limit
 * cycle at 0.3 mA, shorted in full mode
 xrtail out_tail vss vss rhigh w=0.5u l=57.5u
@@ -70,28 +74,58 @@ xswtail out_tail mode_full vss vss sg13_hv_nmos w=40u l=0.5u ng=2 as=7.8p ad=6.8
 xmlimeco lim_eco pb_ea vin vin sg13_hv_pmos w=16u l=2u ng=2 as=3.68p ad=2.72p ps=20.68u pd=16.68u
 xswlimeco limit mode_full lim_eco vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* LIMIT REFERENCE
-* vrb across rppd, sensed by a gate only, since the reference buffer cannot source DC current
+* FLAT REFERENCE
+* vrb across 1.13 Mohm of rhigh over a 72 kohm rppd tap, sensed by a gate only, since the
+* reference buffer cannot source DC current
 xmconvtail conv_tail nb_ea vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmconvinm conv_mirror conv conv_tail vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmconvinp conv_gate vrb_slow conv_tail vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmconvload conv_mirror conv_mirror vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmconvout conv_gate conv_mirror vin vin sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 uA through 600 kohm
+* about 1 uA
 xmconvsrc conv conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmconvcopy limit conv_gate vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrconv conv conv_low vss rppd w=0.5u l=57.7u b=19
-xswconv conv_low mode_full vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* Eco mode: conv_gate parked at vin, copy off, loop idle. Same 2u/0.5u as xswlimeco, far
+* The tap's share of vrb is rppd over rhigh. It rises at the low resistor corners and with
+* temperature, which takes out the rppd spread of the cap and steepens its fall to the cold.
+xrconv conv cap_tap vss rhigh w=0.5u l=104.5u b=3
+* 72 kohm, about 0.65 of the pair's offset at 27 C
+xrtap cap_tap conv_low vss rppd w=1u l=46.7u b=5
+* eco mode: string open. 20u/0.5u, under 1 % of the tap's drop.
+xswconv conv_low mode_full vss vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+* Eco mode: conv_gate parked at vin, loop idle. Same 2u/0.5u as xswlimeco, far
 * stronger than the pair's tail that it holds off.
 xswconvpark conv_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Senses vrb through a 1 us filter, so that the cap does not follow vrb's sag in a step.
+* Senses vrb through a 1 us filter, so that the flat current does not follow vrb's sag in a step.
 xrconvfilter vrb vrb_slow vss rhigh w=0.5u l=92u b=3
 xcconvfilter vrb_slow vss cap_cmim w=26u l=26u
 * Miller compensation across the source device
 xcconv conv_gate conv_null cap_cmim w=18u l=18u
-* Nulling resistor, 100 kohm, above 1/gm of xmconvsrc (about 20 kohm) at every corner
+* Nulling resistor, 100 kohm, above 1/gm of xmconvsrc at every corner
 xrnull conv_null conv vss rppd w=0.5u l=48u b=3
+
+* CAP REFERENCE
+* The pair's offset n UT ln(24), less the tap, across rppd, copied four times into the limit diode.
+* The cap falls about 1.9 times from 125 to -40 C and holds over the resistor corners.
+* IB/8 tail
+xmcreftail cref_tail pb_ea vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 and 8 units of 10u/4u, weak inversion, sized for offset. Wells at vin lift the sources,
+* which leaves the loads their headroom.
+xmcrefa cref_diode vss cref_tail vin sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmcrefb cref_out ptat cref_tail vin sg13_hv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+* 6:1 mirror of 12u/6u units, so the small side carries six times the current
+xmcrefla cref_diode cref_diode vss vss sg13_hv_nmos w=72u l=6u ng=6 as=16.32p ad=12.24p ps=99.36u pd=74.52u
+xmcreflb cref_out cref_diode vss vss sg13_hv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* dominant pole, 1 pF
+xccref cref_out vss cap_cmim w=26u l=26u
+xmcrefgain cref_gate cref_out vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4u/8u units, about 0.2 V of overdrive for matching: diode, source and four for the copy
+xmcrefdiode cref_gate cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcrefsrc ptat cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcrefcopy limit cref_gate vin vin sg13_hv_pmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+* 132 kohm sets the scale: about 41 uA at slow_hot
+xrcref ptat cap_tap vss rppd w=0.5u l=43u b=5
+* eco mode: gate parked at vin and the gain device held off
+xswcrefpark cref_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswcrefoff cref_out mode_eco vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes

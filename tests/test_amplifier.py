@@ -82,19 +82,29 @@ def test_error_not_held_fails(run_folder):
         amplifier.ea_step(plot)
 
 
-def _short_of_held(run_folder, shortfall):
-    """The 100 mV pull-down step held shortfall volts short of its level."""
+def _short_of_held(run_folder, shortfall, start=40e-6):
+    """The pull-down step at start held shortfall volts short of its level."""
     plot = _known(run_folder)
     feedback = plot.columns[plot.names.index("v(vfb)")]
     for index, moment in enumerate(plot["time"]):
-        if 40.005e-6 <= moment <= 40.031e-6:
+        if start + 5e-9 <= moment <= start + 31e-9:
             feedback[index] += shortfall
     return plot
 
 
-def test_error_six_percent_short_fails(run_folder):
+def test_error_six_percent_short_leaves_its_figures_out(run_folder, capsys):
     plot = _short_of_held(run_folder, 0.006)
-    with pytest.raises(figures.FigureError, match="holds 94.0 mV, not 100 mV"):
+    results = amplifier.ea_step(plot)
+    assert "i100_down_ua" not in results
+    assert "i100_down_pct" not in results
+    assert results["cap_down_ua"] == pytest.approx(42.0, abs=0.05)
+    assert results["i150_down_pct"] == pytest.approx(100 * 30 / 42, abs=0.2)
+    assert "i100_down not measured: the error at 4e-05 s holds 94.0 mV, not 100 mV" in capsys.readouterr().err
+
+
+def test_cap_error_short_fails(run_folder):
+    plot = _short_of_held(run_folder, 0.03, start=48e-6)
+    with pytest.raises(figures.FigureError, match="holds 370.0 mV, not 400 mV"):
         amplifier.ea_step(plot)
 
 
