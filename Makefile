@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_SCRIPTS := $(wildcard layout/tumra_*.py)
 
-.PHONY: all sim test check signoff pending crossings plateau-grid cap-sweep venv clean layout rules pictures plots
+.PHONY: all sim test check signoff pending crossings plateau-grid plateau-crossings plateau-doubled cap-sweep venv clean layout rules pictures plots
 
 all: check
 
@@ -89,7 +89,8 @@ CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowlin
 	bias_startup:ss_cold_1v5 bias_startup:ff_hot_1v6 refbuf_loop:ss_cold_1v5 refbuf_loop:ff_hot_1v6 \
 	function:ss_cold_bcs startup:fast_cold startup:slow_cold startup:ss_cold_bcs \
 	loadstep:slow_cold loadstep:ff_hot_1v6 linestep:slow_cold linestep:ff_hot_1v6 \
-	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs bias_startup:ff_cold_wcs
+	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs bias_startup:ff_cold_wcs \
+	cap_loop:ss_cold_1v5 cap_loop:ff_hot_1v6
 crossings: layout
 	@mkdir -p runs
 	@{ echo "# Written by make crossings: signoff sim on crossings/tumra.toml, one bench at one corner."; \
@@ -127,6 +128,28 @@ plateau-grid: layout
 	  done; } > runs/plateau_grid.txt; \
 	cat runs/plateau_grid.txt; \
 	if grep -q '^NO FIGURE' runs/plateau_grid.txt; then echo "a plateau case gave no figure"; exit 1; fi
+
+# full-mode plateaus of the CI rows at the two cold crossings, outside CI; the log is committed
+PLATEAU_CROSSINGS := ss_cold_bcs ss_cold_1v5
+plateau-crossings: layout
+	@mkdir -p runs
+	@describe=$$(git describe --always --dirty); \
+	{ echo "# Written by make plateau-crossings on $$describe: signoff sim of bench plateau on crossings/tumra.toml at $(PLATEAU_CROSSINGS), full mode, the levels, edges and loads of the plateau rows."; \
+	  for corner in $(PLATEAU_CROSSINGS); do \
+	    echo "## plateau at $$corner"; \
+	    $(SIGNOFF) sim crossings/tumra.toml plateau --corner $$corner -j $(PLATEAU_JOBS) --out build/signoff/plateau_crossings \
+	      --at eco=0 > build/plateau_crossings.log 2>&1; \
+	    echo "exit status $$? (1 where a row is missed)"; \
+	    grep -vE '^(Not a sign-off|row plateau_(ripple|mean)_(fast|eco),)' build/plateau_crossings.log; \
+	    grep -qE '^plateau .* ripple_mv=[-+.0-9]' build/plateau_crossings.log || echo "NO FIGURE: no case at $$corner"; \
+	    if grep -qE 'not measured|exited with|ERROR' build/plateau_crossings.log; then echo "NO FIGURE: a case at $$corner gave none"; fi; \
+	  done; } > runs/plateau_crossings.txt; \
+	cat runs/plateau_crossings.txt; \
+	if grep -q '^NO FIGURE' runs/plateau_crossings.txt; then echo "a plateau case gave no figure"; exit 1; fi
+
+# slow_cold plateaus with the core's extracted capacitors doubled, outside CI; the log is committed
+plateau-doubled: layout
+	python3 tools/doubled_caps.py --out runs/plateau_doubled.txt
 
 # output-current cap swept on the extracted amplifier at the cold and hot corners, outside CI; the log is committed
 cap-sweep: layout

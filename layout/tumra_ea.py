@@ -215,8 +215,8 @@ REPLICA_PAIR = ("-ABBA-", {"A": "xmref1", "B": "xmcg"})
 # balanced by four inner dummies
 LIMITERS = ("-ABBAABBAABBAABBAABBB" + "-AA---A" + "BBBAABBAABBAABBAABBA-",
             {"A": "xmlimup", "B": "xmlimdown"})
-# the limit diode's four series devices, four units each, in the row beside the limiters
-DIODE = ("-CDEFFEDCCDEFFEDC-", {"C": "xmlimdiode1", "D": "xmlimdiode2", "E": "xmlimdiode3", "F": "xmlimdiode4"})
+# the limit diode's six series devices, six units each, in the row beside the limiters
+DIODE = ("-" + "ABCDEFFEDCBA" * 3 + "-", {letter: f"xmlimdiode{number}" for number, letter in enumerate("ABCDEF", 1)})
 CAP_PAIR = ("-BBABBBBABB-", {"A": "xmcrefa", "B": "xmcrefb"})
 CAP_LOAD = ("-AAABAAA-", {"A": "xmcrefla", "B": "xmcreflb"})
 MIRROR = ("-ABBA-", {"A": "xm9", "B": "xm10"})
@@ -233,7 +233,8 @@ COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None,
            None, S, None, "full_up", None, S, None, "full_down", None, S, None,
            # flat and cap references
            "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow", "cap_tap", "ptat",
-           "cref_tail", "cref_diode", "cref_out", "cref_gate", "limit_mid1", "limit_mid2", "limit_mid3"]
+           "cref_tail", "cref_diode", "cref_out", "cref_gate", "limit_mid1", "limit_mid2", "limit_mid3", "limit_mid4",
+           "limit_mid5"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
 
 

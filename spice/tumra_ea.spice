@@ -61,11 +61,13 @@ xm10 gate mirror vin vin sg13_hv_pmos w=30u l=0.7u ng=2 as=6.6p ad=5.1p ps=35.88
 * 21 and 22 limit units in series with the output devices' sources, all referred to out_tail
 xmlimup limit_up limit out_tail vss sg13_hv_nmos w=42u l=1u ng=21 as=8.82p ad=8.4p ps=84.84u pd=84u
 xmlimdown limit_down limit out_tail vss sg13_hv_nmos w=44u l=1u ng=22 as=9.24p ad=8.8p ps=88.88u pd=88u
-* limit diode: 16 units, four in series four times, the W/L of one unit at 16 times its area for matching
-xmlimdiode1 limit limit limit_mid1 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xmlimdiode2 limit_mid1 limit limit_mid2 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xmlimdiode3 limit_mid2 limit limit_mid3 vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xmlimdiode4 limit_mid3 limit out_tail vss sg13_hv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+* limit diode: 36 units, six in series six times, the W/L of one unit at 36 times its area for matching
+xmlimdiode1 limit limit limit_mid1 vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xmlimdiode2 limit_mid1 limit limit_mid2 vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xmlimdiode3 limit_mid2 limit limit_mid3 vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xmlimdiode4 limit_mid3 limit limit_mid4 vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xmlimdiode5 limit_mid4 limit limit_mid5 vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xmlimdiode6 limit_mid5 limit out_tail vss sg13_hv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
 * Eco mode: a shared 156 kohm source resistor softens the transfer against the eco limit
 * cycle at 0.3 mA, shorted in full mode
 xrtail out_tail vss vss rhigh w=0.5u l=57.5u
@@ -121,8 +123,8 @@ xmcrefgain cref_gate cref_out vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.
 xmcrefdiode cref_gate cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcrefsrc ptat cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcrefcopy limit cref_gate vin vin sg13_hv_pmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-* 132 kohm sets the scale: about 41 uA at slow_hot
-xrcref ptat cap_tap vss rppd w=0.5u l=43u b=5
+* 139 kohm sets the scale: about 40 uA at slow_hot
+xrcref ptat cap_tap vss rppd w=0.5u l=45.5u b=5
 * eco mode: gate parked at vin and the gain device held off
 xswcrefpark cref_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswcrefoff cref_out mode_eco vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

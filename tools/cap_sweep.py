@@ -60,7 +60,7 @@ def tree(root, work, netlist, scale):
         shutil.copytree(os.path.join(root, item), os.path.join(folder, item))
     os.makedirs(os.path.join(folder, "build", "layout"))
     shutil.copy(os.path.join(root, "build", "layout", "tumra_bias.gds"), os.path.join(folder, "build", "layout"))
-    text, count = scaled(netlist, scale)
+    text, count = scaled(netlist, scale) if scale != 1.0 else (netlist, 0)
     with open(os.path.join(folder, "spice", "tumra_ea.spice"), "w") as handle:
         handle.write(text)
     config = os.path.join(folder, "signoff", "tumra.toml")
@@ -111,6 +111,8 @@ def main():
     cold = [float(value) for value in args.cold.split(",")]
     hot = [float(value) for value in args.hot.split(",")]
 
+    # the commit is read before the runs, which take about 40 minutes
+    describe = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     netlist = extracted(root, work)
     folders = {}
     for scale in sorted(set(cold + hot)):
@@ -138,7 +140,6 @@ def main():
             results.append((item, code, lines))
             print(f"{item[1]} at {item[2]}, scale {item[0]:g}: {len(lines)} figure lines, exit {code}", flush=True)
 
-    describe = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     missing = 0
     with open(args.out, "w") as handle:
         handle.write(f"# Written by make cap-sweep on {describe}: signoff sim on crossings/tumra.toml with tumra_ea "
