@@ -91,13 +91,15 @@ CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowlin
 	loadstep:slow_cold loadstep:ff_hot_1v6 linestep:slow_cold linestep:ff_hot_1v6 \
 	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs bias_startup:ff_cold_wcs \
 	cap_loop:ss_cold_1v5 cap_loop:ff_hot_1v6
+CROSSINGS_JOBS := 2
 crossings: layout
 	@mkdir -p runs
-	@{ echo "# Written by make crossings: signoff sim on crossings/tumra.toml, one bench at one corner."; \
+	@describe=$$(git describe --always --dirty); \
+	{ echo "# Written by make crossings on $$describe: signoff sim on crossings/tumra.toml, one bench at one corner."; \
 	  for item in $(CROSSINGS); do \
 	    bench=$${item%%:*}; corner=$${item##*:}; \
 	    echo "## $$bench at $$corner"; \
-	    $(SIGNOFF) sim crossings/tumra.toml $$bench --corner $$corner > build/crossing.log 2>&1; \
+	    $(SIGNOFF) sim crossings/tumra.toml $$bench --corner $$corner -j $(CROSSINGS_JOBS) > build/crossing.log 2>&1; \
 	    echo "exit status $$? (1 where a row is missed)"; \
 	    grep -v '^Not a sign-off' build/crossing.log; \
 	  done; } > runs/crossings.txt; \
