@@ -92,7 +92,7 @@ CROSSINGS := leakage:ff_hot_wcs function:ff_hot_wcs stability:ss_cold_1v5 lowlin
 	reservoir_switch:ss_cold_1v5 ea_step:ss_cold_1v5 ea_step:ss_cold_bcs bias_startup:ff_cold_wcs \
 	cap_loop:ss_cold_1v5 cap_loop:ff_hot_1v6
 CROSSINGS_JOBS := 2
-crossings: layout
+crossings: layout $(PYTHON)
 	@mkdir -p runs
 	@describe=$$(git describe --always --dirty); \
 	{ echo "# Written by make crossings on $$describe: signoff sim on crossings/tumra.toml, one bench at one corner."; \
