@@ -233,7 +233,7 @@ COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None,
            None, S, None, "full_up", None, S, None, "full_down", None, S, None,
            # flat and cap references
            "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow", "cap_tap", "ptat",
-           "cref_tail", "cref_diode", "cref_out", "cref_gate", "limit_mid1", "limit_mid2", "limit_mid3", "limit_mid4",
+           "cref_tail", "cref_diode", "cref_out", "cref_gate", "cref_gsrc", "cref_park", "cref_repfeed", "limit_mid1", "limit_mid2", "limit_mid3", "limit_mid4",
            "limit_mid5"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
 
@@ -248,11 +248,16 @@ def reference_pmos():
 def cap_pmos(group):
     copy = mos("xmcrefcopy", 4)
     return [group(CAP_PAIR, "vin"),
-            mos("xmcreftail") + copy[:2] + mos("xmcrefdiode") + mos("xmcrefsrc") + copy[2:] + mos("xswcrefpark")]
+            mos("xmcreftail") + copy[:2] + mos("xmcrefdiode") + mos("xmcrefsrc") + copy[2:] + mos("xswcrefpark")
+            + mos("xmcrefrepfeed") + mos("xswcrefrep")]
 
 
 def cap_nmos(group):
-    return group(CAP_LOAD, "vss") + mos("xmcrefgain") + mos("xswcrefoff")
+    return group(CAP_LOAD, "vss") + mos("xmcrefgain")
+
+
+def cap_park():
+    return mos("xswcrefgain") + mos("xswcrefoff") + mos("xmcrefrep")
 
 
 def reference_switch():
@@ -372,6 +377,8 @@ def main():
     ptap()
     row(cap_resistors(), "vss", gap=0.6)
     ptap()
+    row(cap_park(), "vss")
+    ptap()
 
     # CAPACITORS
     # stacked at the right, over the empty ends of the upper rows, each with its Metal4 leads at its own height
@@ -425,7 +432,7 @@ def main():
 
     widest = max(device.right for device in stack.devices.values())
     if widest > RIGHT - 1.0:
-        raise ValueError(f"a row reaches x = {widest:.2f} um, beyond the tap strips")
+        raise ValueError(f"a row reaches x = {widest:.2f} um, beyond the tap strips: " + ", ".join(sorted(k for k, d in stack.devices.items() if d.right > RIGHT - 1.0)))
     sheet.save(OUTPUT)
     # the drawn outline, thick oxide included
     outline = sheet.top.dbbox()

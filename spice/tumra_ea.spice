@@ -113,21 +113,28 @@ xmcreftail cref_tail pb_ea vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p
 * which leaves the loads their headroom.
 xmcrefa cref_diode vss cref_tail vin sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xmcrefb cref_out ptat cref_tail vin sg13_hv_pmos w=80u l=4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-* 6:1 mirror of 12u/6u units, so the small side carries six times the current
+* 6:1 mirror of 12u/6u units, which sets the density ratio at 24
 xmcrefla cref_diode cref_diode vss vss sg13_hv_nmos w=72u l=6u ng=6 as=16.32p ad=12.24p ps=99.36u pd=74.52u
 xmcreflb cref_out cref_diode vss vss sg13_hv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * dominant pole, 1 pF
 xccref cref_out vss cap_cmim w=26u l=26u
-xmcrefgain cref_gate cref_out vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcrefgain cref_gate cref_out cref_gsrc vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/8u units, about 0.2 V of overdrive for matching: diode, source and four for the copy
 xmcrefdiode cref_gate cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcrefsrc ptat cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcrefcopy limit cref_gate vin vin sg13_hv_pmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * 139 kohm sets the scale: about 40 uA at slow_hot
 xrcref ptat cap_tap vss rppd w=0.5u l=45.5u b=5
-* eco mode: gate parked at vin and the gain device held off
+* eco mode: gate parked at vin and the gain branch open
 xswcrefpark cref_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswcrefoff cref_out mode_eco vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswcrefgain cref_gsrc mode_full vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Eco mode: cref_out held on a replica of the gain device, 1/12 of its W/L on IB/8, 20 to 100 mV
+* below its full-mode level. The loop then restarts within about 2 us of a change to full mode
+* instead of slewing 1 pF up from vss.
+xswcrefoff cref_out mode_eco cref_park vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcrefrepfeed cref_repfeed pb_ea vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswcrefrep cref_park mode_full cref_repfeed vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcrefrep cref_park cref_park vss vss sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes
