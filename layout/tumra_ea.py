@@ -233,7 +233,7 @@ COLUMNS = ["vss", "vrb", "vfb", "nb_ea", "pb_ea", "mode_full", "mode_eco", None,
            None, S, None, "full_up", None, S, None, "full_down", None, S, None,
            # flat and cap references
            "conv_tail", "conv_mirror", "conv", "conv_gate", "conv_null", "conv_low", "vrb_slow", "cap_tap", "ptat",
-           "cref_tail", "cref_diode", "cref_out", "cref_gate", "cref_gsrc", "cref_park", "cref_repfeed", "limit_mid1", "limit_mid2", "limit_mid3", "limit_mid4",
+           "cref_tail", "cref_diode", "cref_out", "cref_gate", "cref_gsrc", "cref_park", "limit_mid1", "limit_mid2", "limit_mid3", "limit_mid4",
            "limit_mid5"]
 PORTS = ["vrb", "vfb", "nb_ea", "pb_ea", "mode_eco", "mode_full", "gate"]
 
@@ -248,8 +248,7 @@ def reference_pmos():
 def cap_pmos(group):
     copy = mos("xmcrefcopy", 4)
     return [group(CAP_PAIR, "vin"),
-            mos("xmcreftail") + copy[:2] + mos("xmcrefdiode") + mos("xmcrefsrc") + copy[2:] + mos("xswcrefpark")
-            + mos("xmcrefrepfeed") + mos("xswcrefrep")]
+            mos("xmcreftail") + copy[:2] + mos("xmcrefdiode") + mos("xmcrefsrc") + copy[2:] + mos("xswcrefpark")]
 
 
 def cap_nmos(group):
@@ -257,7 +256,7 @@ def cap_nmos(group):
 
 
 def cap_park():
-    return mos("xswcrefgain") + mos("xswcrefoff") + mos("xmcrefrep")
+    return mos("xswcrefgain") + mos("xswcrefoff") + mos("xmcrefrep") + mos("xswptatpin")
 
 
 def reference_switch():

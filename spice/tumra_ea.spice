@@ -128,13 +128,13 @@ xrcref ptat cap_tap vss rppd w=0.5u l=45.5u b=5
 * eco mode: gate parked at vin and the gain branch open
 xswcrefpark cref_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswcrefgain cref_gsrc mode_full vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Eco mode: cref_out held on a replica of the gain device, 1/12 of its W/L on IB/8, 20 to 100 mV
-* below its full-mode level. The loop then restarts within about 2 us of a change to full mode
-* instead of slewing 1 pF up from vss.
+* Eco mode: ptat held at vss, which ties the string and the tap to vss, and the pair's larger side
+* then carries most of the tail into cref_out. cref_out rests on a replica of the gain device,
+* 1/8 of its W/L, 40 to 125 mV below its full-mode level, so that the loop restarts within about
+* 2 us of a change to full mode. Held at vss, cref_out took up to 25 us to slew its 1 pF.
+xswptatpin ptat mode_eco vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswcrefoff cref_out mode_eco cref_park vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcrefrepfeed cref_repfeed pb_ea vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xswcrefrep cref_park mode_full cref_repfeed vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcrefrep cref_park cref_park vss vss sg13_hv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcrefrep cref_park cref_park vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TRIODE GATE REPLICA
 * Reference branch at IB/2 (stacked units), Rref drop plus two diodes
