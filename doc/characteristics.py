@@ -34,7 +34,7 @@ ROWS = [
      TRANSISTORS),
     ("Limiter reference's gate below vin, eco (parked)", ["limit_ref_parked"], "mV", "{:.2f}", TRANSISTORS),
     ("Phase margin of the amplifier's cap reference, full", ["cap_ref_phase_margin"], "deg", "{:.1f}", TRANSISTORS),
-    ("Cap reference's gate below vin, eco (parked)", ["cap_ref_parked"], "mV", "{:.2f}", TRANSISTORS),
+    ("Cap reference's gate below vin, eco (parked)", ["cap_ref_parked"], "mV", "{:.1e}", TRANSISTORS),
     ("Start-up to within 2 %, 10 us ramp, both modes, 10 and 100 pF", ["startup_settle"], "us", "{:.1f}", TRANSISTORS),
     ("Start-up peak", ["startup_peak"], "V", "{:.3f}", TRANSISTORS),
     ("Bias start-up, both modes", ["bias_startup"], "us", "{:.1f}", TRANSISTORS),

@@ -737,3 +737,263 @@ sets (every operating point converged without the fallback, and matched the leve
 settles to), the bleed against the pass device's leakage (13.6 times at fast_hot, 8.2 times at
 the ff, 125 C, wcs crossing), and the shorter device's quiescent current, phase margin, model
 agreement and eco release.
+
+
+Revision 4: a cap that falls with temperature
+---------------------------------------------
+
+The plateau rows stayed open at slow_cold after four attempts on knobs that are flat over
+temperature. Revision 4 of the plan makes the output-current cap fall with temperature and
+redraws the amplifier's core. Its review (the design review, Revision 4 review, R15 to R20)
+went to one reviewer before the work began. Cases 59 to 64 are those findings and what was
+built for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 59 (R15)
+     - The runs that settled removed limiter units, while the plan kept the units and lowered
+       the diode's current, whose knee, lag and settling of the shared limit node were not
+       known.
+     - serious
+     - The sweep scales the current into the limit diode with the units kept, the form that
+       was built, on the deciding plateaus at the cold corners and the undershoot rows at the
+       hot ones.
+     - ``make cap-sweep`` (runs/cap_sweep.txt); the plateau rows, undershoot and
+       undershoot_10p at every corner.
+   * - 60 (R16)
+     - A UT ln(K) voltage cannot be forced across an rppd returned to vss by the NMOS-input
+       loop, and returned to vrb its current would come from the reference buffer. A
+       self-biased reference has a zero-current state.
+     - serious
+     - A weak-inversion PMOS pair with its tail from pb_ea (IB/8, no start-up) and a gain
+       device hold its offset across rppd to cap_tap. The string's current comes from the flat
+       loop's source at vin, never from vrb.
+     - cap_ref_phase_margin and cap_ref_parked (cap_loop) at every corner; startup,
+       bias_startup, dc_error_low and dc_error_high.
+   * - 61 (R17)
+     - Rows on the cap per kelvin within 10 % of typical fail at four corners by design.
+     - serious
+     - No per-kelvin row. ea_cap_down and ea_cap_up (40 to 45 uA at every corner) were
+       replaced by rows where the cap binds.
+     - ea_cap_need (slow_hot), ea_cap_bound_down and ea_cap_bound_up (fast_hot),
+       ea_cap_edge_down and ea_cap_edge_up (slow_cold), on ea_step and ea_alone.
+   * - 62 (R18)
+     - The resistor corner moves the cycle to ss, -40 C with bcs passives, and a law in T alone
+       leaves the cap there above the value known to settle. The 1.5 V crossing was not
+       covered.
+     - serious
+     - The tap (rppd over rhigh) steepens the law and cancels R_cref's corner spread. The
+       bcs crossing sits at 19.8 / 21.2 uA against 23.0 / 23.9 uA that settle there. At
+       1.5 V, below the specification's supply, no cap down to 19.5 uA settled in the sweep,
+       since the pull-down's knee stays past 100 % there. That crossing is left open.
+     - runs/cap_sweep.txt; ``make plateau-crossings`` (runs/plateau_crossings.txt);
+       signoff/pending (crossings).
+   * - 63 (R19)
+     - One 2 um2 limit-diode unit and a small reference pair give a mismatch spread wider than
+       the margin at either end of the law.
+     - serious
+     - A limit diode of 36 units and a reference pair of 2 and 8 units of 10u/4u. Rows hold
+       the cap's 3 sigma spread over 30 samples within 10 % at slow_hot and slow_cold. It is
+       10.5 / 10.3 % at slow_cold (pending) and under 6 % at slow_hot (CI run of dc2e3a5).
+     - ea_cap_spread_down and ea_cap_spread_up on ea_step and ea_alone; undershoot_10p at
+       slow_hot; the plateau rows at slow_cold.
+   * - 64 (R20)
+     - A current limit derived from the cap's reference would move 2.16 times, past the 45
+       to 90 mA window.
+     - minor
+     - The output current limit is to keep a flat reference of its own. The flat loop stays
+       in tumra_ea for that. The limit is not built.
+     - limit_current (not built).
+
+The built change (5d94ffd) then went to one reviewer who had no part in it, with the
+specification, the plan, the review above and the built files. The reviewer worked cases by hand
+from the netlists and the kit's models and ran single benches and scratch decks at one corner at
+a time (schematic, and the extracted amplifier for the plateaus), but no mismatch run, no DRC or
+LVS and no extracted slow_hot load step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 65
+     - After each change from eco to full mode the cap reference took 10.8 us (typical) to
+       25.3 us (slow_cold) to reach 90 % of its current, because the pair slewed cref_out's
+       1 pF up from vss. Until then the limit diode had no current, and a 3 to 30 mA step 10 us
+       after the change at slow_cold took vout below 0 V, where 3241d9c undershot 80.5 mV.
+     - serious
+     - cref_out is parked in eco mode on a replica of the gain device, the gain branch is
+       opened, and ptat is held at vss (34ded98, then cases 72 and 75). The copy now reaches
+       90 % within 0.07 to 1.31 us and the same step leaves vout at 1.077 V or above
+       (doc/failures.md). The copy still starts from zero, and it overshoots 1.8 to 6.3 times
+       for 3 to 5 us, which at slow_cold puts the cap above the cycle's edge (case 76). Both
+       are open for the mode-change work.
+     - Scratch decks, not committed. modeswitch (not built).
+   * - 66
+     - The cap rows judged the nominal cap and its spread apart, so a part at the edge row's
+       limit plus 3 sigma could reach the cap that cycled at slow_cold, and one at the need
+       row's limit less 3 sigma could miss undershoot_10p at slow_hot. A sigma from 30 samples
+       is itself known only to about 13 %.
+     - serious
+     - ea_cap_need, ea_cap_edge_down and ea_cap_edge_up now hold the mean less or plus 3 sigma
+       of 30 samples to their limits. The sigma/mean rows stay.
+     - ea_cap_need, ea_cap_edge_down, ea_cap_edge_up on ea_step and ea_alone.
+   * - 67
+     - The reference's own mismatch is 2.2 to 3.2 % of cap per sigma at the cold corners by hand
+       calculation, above the plan's aim of 2 %, and the 6:1 NMOS mirror is the larger term. At
+       ss, -40 C with bcs passives the spread is 12.0 / 12.2 % (3 sigma), and fast_cold has no
+       spread row.
+     - minor
+     - Open. The spread rows miss at slow_cold by a little (10.5 and 10.3 % at 3 sigma on
+       dc2e3a5) and are met at slow_hot. A larger mirror is left for a later change of the
+       reference.
+     - ea_cap_spread_down and ea_cap_spread_up; runs/crossings.txt; signoff/pending
+       (crossings).
+   * - 68
+     - The tap is a fixed share of vrb, so the planned output trim (up to 62 mV of vrb) moves
+       the cap by 0.7 to 2 times its own 5.2 %, the wrong way at both ends, which would take
+       the slow_hot -3 sigma part under the need and the slow_cold +3 sigma part over the edge.
+     - serious
+     - Open until the trim is built. The string that makes the tap is to sense a node that the
+       trim does not move, such as fb_ref.
+     - The cap rows at the trim's end codes (not built).
+   * - 69
+     - At ss, -40 C, 1.5 V the extracted plateaus still cycle (405 and 367 mV into 100 and
+       47 pF after 3 mA with 1 us edges), because the triode gate replica runs out of drive
+       there, not because of the cap. The case was listed nowhere.
+     - serious
+     - Recorded and listed. 1.5 V lies below the specification's supply, so no row is missed.
+       A cure in the replica's headroom is a second change and goes to its own review.
+     - runs/plateau_crossings.txt, runs/cap_sweep.txt, signoff/pending (crossings).
+   * - 70
+     - The records did not match the built design. The sweep ran b87fff5's form (one diode unit,
+       its copy scaled), pending named removed rows and old figures, the margin records were
+       missing, and the documents did not describe the reference.
+     - minor
+     - The edge was not measured again in the built form. The plateau grid and the plateau
+       crossings on 5d94ffd show the built form settling at every slow_cold and bcs case.
+       pending, runs/ and the documents are brought up to date.
+     - runs/plateau_grid.txt, runs/plateau_crossings.txt, runs/plateau_doubled.txt,
+       signoff/pending, doc/amplifier_notes.md.
+   * - 71
+     - The flat reference's string is now rhigh over rppd, so its current spreads 2.3 times
+       over the corners and cannot serve the current limit. limit_ref_parked's text named a
+       copy device that no longer exists.
+     - minor
+     - The row's text is corrected. The current limit is to have its own string of rppd.
+     - limit_current (not built).
+
+Found sound in that review: the reference's headroom at every corner and at 1.5 V, no
+zero-current state, cap_loop's margin (61.4 to 80.4 deg by the reviewer's own loop deck), the law
+over the resistor corners (the diode current with bcs passives 0.94 to 1.09 times its wcs value),
+the quiescent currents (57.17 uA full and 6.81 uA eco at typical before the eco park), eco mode
+with no current returned through vrb, the extracted slow_cold plateaus of the CI rows, and the
+schematic undershoot into 10 and 100 pF at typical and fast_cold.
+
+The eco park of case 65 (34ded98) went to a second reviewer with no part in it, who read the
+netlist and the layout script and worked cases by hand from the kit's parameters. Nothing was
+simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 72
+     - In eco mode ptat has no driver, and the pair's tail still ran, so the share of it that
+       flowed into the park depended on where ptat was left. With ptat at vss after a long
+       stay in eco, the park would rise 20 to 34 mV, and at fast_hot sit about 14 mV above the
+       full-mode level by hand calculation, so the copy would restart at about 1.4 times its
+       current.
+     - serious
+     - A switch (xswptatpin) holds ptat at vss in eco mode, which also ties the string and the
+       tap to vss, so the pair's share into the park is fixed, and it feeds the replica in place
+       of a source of its own. The floating island also cost convergence: the CI run of 34ded98
+       found no eco operating point in 4 of 300 dc_error runs at slow_cold and in limit_loop
+       there, which the hold cures.
+     - dc_error_low, dc_error_high and limit_ref_parked at slow_cold; scratch decks, not
+       committed (park 40 to 125 mV below the full-mode level); modeswitch (not built).
+   * - 73
+     - The park's margin has a mismatch spread of about 4.7 mV per sigma by hand calculation,
+       14 mV at 3 sigma, against the least nominal margin.
+     - minor
+     - The replica went from 1/12 to 1/8 of the gain device's W/L, and the least nominal margin
+       is now 40 mV (fast_cold), against about 15 mV at 3 sigma by hand calculation (case 78).
+       No mismatch run covers it.
+     - Not covered.
+   * - 74
+     - After a start-up in eco mode the park charges from the feed alone, in about 27 to
+       114 us by hand calculation, and a change to full mode within that time restarts as
+       slowly as before the fix.
+     - minor
+     - Open, for the mode-change work.
+     - modeswitch (not built).
+   * - 75
+     - The replica was 12 um long, beyond the model's fitted length range of 0.45 to 10 um for
+       the hv NMOS, and its level rested on the threshold's length dependence there.
+     - minor
+     - One 1u/8u device.
+     - The netlist.
+
+Found sound in that review: the feed's and the switches' headroom at 1.6 V and -40 C, the
+source switch's degeneration of the gain device (under 4 %, its pole above 1 GHz), the added eco
+current (12.5 nA at typical), power-up in full mode, and the change from full to eco mode. The
+fixes for cases 72 and 75 came after it and have not been reviewed.
+
+The hold of ptat (dc2e3a5) went to a third reviewer with no part in it, who worked by reading and
+hand calculation. Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 76
+     - The copy's overshoot after a change to full mode comes from the tap, which now starts at
+       vss and waits about 1.3 us (typical) for the flat loop. Until then the cap loop settles
+       at its level with no tap, 2.86 times the final current at typical, and it comes down
+       slowly because the pair pulls current out of cref_out only through its 6:1 mirror
+       (31 nA against 144 nA pushed in at typical). Make-before-break of the eco feed would not
+       help, since xmlimeco at full IB alone would give 2.7 times the copy.
+     - serious
+     - Open, for the mode-change work. The cheapest fix seen is to release the cap reference's
+       park 1.5 to 3 us after the flat loop, which delays the copy by as much. Keeping the string
+       alive in eco mode would cost about 1 uA.
+     - modeswitch (not built).
+   * - 77
+     - After a start-up in eco mode the park charges from the pair's share alone (9.6 nA at
+       typical), in about 56 to 68 us at typical and up to 135 us at half the typical IB.
+     - minor
+     - Open, for the mode-change work, with case 74.
+     - modeswitch (not built).
+   * - 78
+     - Records out of date: case 67 said the CI corners meet the spread rows, the pending
+       entries named no commit, and case 73's spread predated the change (about 15 mV at
+       3 sigma now, leaving 25 mV of the least margin).
+     - minor
+     - Brought up to date.
+     - signoff/pending, this table.
+
+Found sound in that review: the pair's split with ptat at vss (fixed by geometry, mismatch moves
+the park by about 0.1 mV), no floating node in eco mode, xswptatpin's off leakage in full mode at
+125 C (0.2 to 0.7 % of the cap, on the safe side), both transitions, the eco current and the
+replica's length.

@@ -38,83 +38,87 @@ families and is compared with the transistors on the full-mode undershoot. The d
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true) of commit
-69d7e4b on 2026-12-25. It exited 0 after 1412 s on 8 cores. tumra.toml ended SIGNOFF OPEN,
+dc2e3a5 on 2026-12-25. It exited 0 after 1576 s on 8 cores. tumra.toml ended SIGNOFF OPEN,
 tumra_bias.toml SIGNOFF PASS and tumra_ea.toml SIGNOFF OPEN. Both drawn cells are simulated
 extracted, the other blocks as schematics with estimated wire loads. Every row that is not met
 stands in `signoff/pending`. Corners are the five locked ones, and each figure is the worst over
-the row's conditions at that corner. The model's figures from the same run, and its families
-from `make plots`, are in `doc/datasheet.md`.
+the row's conditions at that corner. The model's figures from the same run are in
+`doc/datasheet.md`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | at most 40 mV | 11.3 | 12.4 | 16.6 | 6.7 | 7.0 | met |
-| undershoot (full, 100 pF) | at most 350 mV | 189 | 257 | 267 | 137 | 205 | met |
-| undershoot_eco (stretch) | at most 300 mV | 856 | 963 | 1080 | 592 | 618 | missed |
-| phase_margin | at least 45 deg | 57.7 | 61.0 | 60.9 | 46.0 | 52.9 | met |
-| refbuf_phase_margin | at least 60 deg | 90.3 | 90.4 | 90.8 | 90.0 | 90.2 | met |
+| function_typical, function | at most 40 mV | 11.2 | 12.4 | 16.6 | 6.7 | 7.0 | met |
+| undershoot (full, 100 pF) | at most 350 mV | 223 | 242 | 269 | 212 | 217 | met |
+| undershoot_eco (stretch) | at most 300 mV | 924 | 1014 | 1106 | 648 | 682 | missed |
+| phase_margin | at least 45 deg | 58.0 | 61.3 | 60.9 | 47.6 | 53.3 | met |
+| refbuf_phase_margin | at least 60 deg | 90.3 | 90.5 | 90.8 | 90.0 | 90.2 | met |
 | low_line | at most 1 % | 0.37 | 0.04 | 0.45 | 0.37 | 0.52 | met |
-| line_step | at most 100 mV | 58.7 | 55.9 | 71.8 | 47.8 | 59.1 | met |
-| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 20.3 | 21.3 | 16.6 | 24.3 | 22.6 | met |
-| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -31.1 | -32.1 | -35.6 | -24.9 | -26.9 | met |
-| startup_settle | at most 50 us | 22.3 | 43.1 | 26.4 | 14.4 | 10.0 | met |
-| startup_peak | at most 1.32 V | 1.214 | 1.202 | 1.206 | 1.214 | 1.222 | met |
+| line_step | at most 100 mV | 59.3 | 56.7 | 71.9 | 48.9 | 59.2 | met |
+| dc_error_high (mean + 3 sigma, 30 samples) | at most 40 mV | 17.7 | 18.6 | 14.8 | 22.6 | 22.0 | met |
+| dc_error_low (mean - 3 sigma, 30 samples) | at least -40 mV | -28.7 | -30.5 | -33.4 | -22.0 | -23.6 | met |
+| startup_settle | at most 50 us | 23.4 | 44.0 | 26.7 | 15.7 | 9.9 | met |
+| startup_peak | at most 1.32 V | 1.211 | 1.202 | 1.207 | 1.209 | 1.221 | met |
 | bias_startup | at most 20 us | 15.3 | 18.0 | 16.8 | 12.6 | 11.6 | met |
-| quiescent_eco | at most 8 uA | 6.80 | | | | | met |
-| quiescent_full | at most 60 uA | 58.6 | | | | | met |
-| model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 7.1 | | | | | met |
-| psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.9 | 32.6 | 32.8 | 43.3 | 43.2 | missed at three corners |
-| undershoot_10p (project, full, 10 pF) | at most 350 mV | 237 | 237 | 337 | 167 | 227 | met |
-| step_rise, step_rise_10p (project) | at most 350 mV | 160 | 182 | 195 | 122 | 140 | met |
-| step_ripple, step_ripple_10p (project) | at most 24 mV | 0.001 | 0.126 | 0.019 | 0.000 | 0.000 | met |
-| plateau_ripple (project, 1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 341.8 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
-| plateau_mean (project) | -40 to 40 mV | -7.7 | -123.9 | -12.1 | 6.7 | 6.8 | missed at slow_cold |
-| plateau_ripple_fast (project, 30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 352.1 | 0.000 | 0.000 | 0.000 | missed at slow_cold |
-| plateau_mean_fast (project) | -40 to 40 mV | -6.5 | -122.2 | -10.7 | 6.7 | 6.8 | missed at slow_cold |
-| plateau_ripple_eco (project, 1 mA, 100 pF) | at most 24 mV | 6.8 | 10.9 | 35.6 | 3.7 | 1.6 | missed at slow_hot |
-| plateau_mean_eco (project) | -40 to 40 mV | -3.8 | -4.3 | -10.3 | 4.1 | -2.5 | met |
-| limit_ref_phase_margin (project, full) | at least 45 deg | 80.2 | 86.6 | 76.4 | 81.1 | 65.7 | met |
-| limit_ref_parked (project, eco, conv_gate below vin) | at most 50 mV | 0.24 | 0.14 | 0.10 | 0.12 | 0.47 | met |
-| replica_phase_margin (project, both modes) | at least 45 deg | 86.0 | 88.1 | 86.5 | 84.6 | 84.6 | met |
+| quiescent_eco | at most 8 uA | 6.81 | | | | | met |
+| quiescent_full | at most 60 uA | 57.3 | | | | | met |
+| model_agreement (model, full undershoot against the transistors) | at most 20 % at typical | 8.0 | | | | | met |
+| psrr_10k (stretch, model, full mode, 30 mA) | at least 40 dB | 38.9 | 32.5 | 32.8 | 43.2 | 43.1 | missed at three corners |
+| undershoot_10p (project, full, 10 pF) | at most 350 mV | 281 | 327 | 342 | 250 | 243 | met |
+| step_rise, step_rise_10p (project) | at most 350 mV | 169 | 203 | 204 | 129 | 142 | met |
+| step_ripple, step_ripple_10p (project) | at most 24 mV | 0.001 | 0.137 | 0.020 | 0.000 | 0.000 | met |
+| plateau_ripple (project, 1 us edges, 6, 10 and 14 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 0.002 | 0.000 | 0.000 | 0.000 | met |
+| plateau_mean (project) | -40 to 40 mV | -7.7 | -8.9 | -12.1 | 6.7 | 6.8 | met |
+| plateau_ripple_fast (project, 30 mA/us, 3 and 10 mA, 47 and 100 pF) | at most 24 mV | 0.000 | 0.003 | 0.000 | 0.000 | 0.000 | met |
+| plateau_mean_fast (project) | -40 to 40 mV | -6.5 | -7.7 | -10.7 | 6.7 | 6.8 | met |
+| plateau_ripple_eco (project, 1 mA, 100 pF) | at most 24 mV | 3.8 | 15.0 | 35.8 | 3.4 | 2.6 | missed at slow_hot |
+| plateau_mean_eco (project) | -40 to 40 mV | -3.8 | -4.4 | -10.2 | 4.2 | -2.5 | met |
+| limit_ref_phase_margin (project, flat reference, full) | at least 45 deg | 61.9 | 68.7 | 56.0 | 66.1 | 53.3 | met |
+| limit_ref_parked (project, eco, conv_gate below vin) | at most 50 mV | 0.24 | 0.14 | 0.51 | 0.12 | 0.47 | met |
+| cap_ref_phase_margin (project, cap reference, full) | at least 45 deg | 75.5 | 80.8 | 75.0 | 73.9 | 63.6 | met |
+| cap_ref_parked (project, eco, cref_gate below vin) | at most 50 mV | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | met |
+| replica_phase_margin (project, both modes) | at least 45 deg | 85.9 | 88.0 | 86.4 | 84.5 | 84.5 | met |
 | reservoir_switch (project) | at most 1.2 kohm | 0.087 | 0.087 | 0.161 | 0.044 | 0.081 | met |
-| ea_lag_down (project) | at most 3 ns | 2.05 | 1.78 | 3.33 | 1.06 | 1.87 | missed at slow_hot |
-| ea_lag_up (project) | at most 3 ns | 2.50 | 2.13 | 3.89 | 1.65 | 2.83 | missed at slow_hot |
-| ea_cap_down (project) | 40 to 45 uA | 44.2 | 38.8 | 39.5 | 49.5 | 50.0 | missed at four corners |
-| ea_cap_up (project) | 40 to 45 uA | 43.9 | 38.9 | 39.6 | 49.5 | 49.6 | missed at four corners |
-| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 52.7 | 97.5 | 31.6 | 69.8 | 28.6 | missed at slow_cold |
+| ea_lag_down (project) | at most 3 ns | 1.64 | 1.30 | 3.14 | 0.64 | 1.69 | missed at slow_hot |
+| ea_lag_up (project) | at most 3 ns | 2.32 | 2.02 | 3.73 | 1.47 | 2.70 | missed at slow_hot |
+| ea_cap_need (project, mean - 3 sigma of the pull-down cap) | at least 36 uA | | | 36.7 | | | met |
+| ea_cap_edge_down, ea_cap_edge_up (project, mean + 3 sigma) | at most 24.4 / 25.1 uA | | 23.3 / 24.8 | | | | met |
+| ea_cap_bound_down, ea_cap_bound_up (project) | at most 58 uA | | | | | 39.8 / 40.6 | met |
+| ea_cap_spread_down, ea_cap_spread_up (project, sigma / mean of 30 samples) | at most 0.0333 | | 0.0350 / 0.0344 | 0.0185 / 0.0194 | | | missed at slow_cold |
+| ea_knee_sharp_up (project, i100 share of cap) | at most 90 % | 61.9 | 92.7 | 31.5 | 72.8 | 33.0 | missed at slow_cold |
 | ea_knee_sharp_down, ea_knee_soft (project) | at most 90 %, at least 50 % | | | | | | met |
 
-On the plateaus at slow_cold vout limit-cycles for as long as the load stays and settles after
-the release. The eco miss at slow_hot is a slow recovery after the release, not a limit cycle.
-doc/failures.md gives the causes and the four attempts at the limit cycle. Against the CI run of
-7cbe78d, the pass device at L = 0.4 um brought undershoot_10p at slow_hot from 379 to 337 mV
-and the full-mode undershoot there from 294 to 267 mV, while the slow_cold plateau ripple grew
-by 1 to 12 mV (doc/failures.md).
+The amplifier's output-current cap now falls with temperature (doc/amplifier_notes.md). Its
+nominal pull-down cap is 29.0 uA at typical, 21.0 and 38.8 uA at slow_cold and slow_hot, and
+18.9 and 39.8 uA at fast_cold and fast_hot (ea_step). Against the CI run of 69d7e4b, whose cap
+was flat at 38.8 to 50.0 uA, the load plateaus at slow_cold no longer limit-cycle, the
+full-mode undershoot at typical grew from 189 to 223 mV and at fast_cold from 137 to 212 mV,
+and undershoot_10p at slow_hot from 337 to 342 mV. tumra_ea's own rows (ea_alone) miss where
+ea_step's do, and its ea_cap_edge_up reads 25.17 uA against 25.1 uA at slow_cold.
 
-`make plateau-grid` ran the wider grid (300 cases) at 69d7e4b, transistors with both drawn
-cells extracted, and `runs/plateau_grid.txt` holds it. Full mode settles at every corner and
-level except slow_cold. There, steps to 6, 10 and 14 mA into 100 pF and to 6 mA into 47 pF with
-1 us edges, and steps to 1 to 14 mA into 100 pF and to 1 to 6 mA into 47 pF at 30 mA/us, limit-cycle
-at 303 to 352 mV, their mean 90 to 124 mV low. No case into 10 pF cycles, and 20 and 30 mA
-settle. In eco mode the ripple after the release reaches 56 to 58 mV at slow_cold for 3 mA at
-30 mA/us, and 33 and 36 mV at slow_hot for 0.3 and 1 mA (71 to 74 mV and 36 to 38 mV in the
-grid at 7cbe78d, with the 0.45 um pass device).
+`make plateau-grid` ran the wider grid (300 cases) at 5d94ffd, transistors with both drawn
+cells extracted (`runs/plateau_grid.txt`). Full mode settles at every corner, level, edge and
+load, with ripple under 0.004 mV. In eco mode the ripple reaches 62 to 64 mV at slow_cold for
+3 mA at 30 mA/us and 26 to 37 mV at slow_hot into 100 pF (56 to 58 mV and 33 to 36 mV at
+69d7e4b). dc2e3a5 differs from 5d94ffd only in the cap reference's eco park, which leaves full
+mode as it was apart from a switch in the gain branch.
 
 The drawn cells, from the same run:
 
 | Cell | Configuration | DRC | LVS | Area | Block row |
 |---|---|---|---|---|---|
 | tumra_bias | signoff/tumra_bias.toml | clean | match | 5794 um2 | bias_alone_settle met at every corner (SIGNOFF PASS) |
-| tumra_ea | signoff/tumra_ea.toml | clean | match | 28226 um2 | the ea_alone rows, open where listed in `signoff/pending` |
+| tumra_ea | signoff/tumra_ea.toml | clean | match | 37817 um2 | the ea_alone rows, open where listed in `signoff/pending` |
 
 Four planted faults are caught in that run: a reservoir switch drawn at a tenth of its width
 (reservoir_switch), a bleed with half its squares (quiescent_eco), a bias mirror leg wired
 to the wrong net in the layout (LVS), and substrate ties turned into bare metal (our LU.b
-measurement, which the kit's deck misses). Crossings outside CI are in `runs/crossings.txt`
-(`make crossings`, commit f8cd7eb, both drawn cells extracted). They have not been rerun
-since the pass device went to 0.4 um and the limiter reference gained its nulling resistor and
-eco park. The plateau, limit_loop and replica_loop benches and undershoot_10p have never been
-run at the crossings, and their ea_step figures come from the earlier bench that held the gate
-with a source.
+measurement, which the kit's deck misses). The crossings outside CI (`make crossings`,
+`runs/crossings.txt`, and `make plateau-crossings`, `runs/plateau_crossings.txt`, both at
+5d94ffd, both drawn cells extracted) meet their rows except at ss, -40 C, 1.5 V, below the
+specification's supply, where every plateau limit-cycles and the stability bench finds no eco
+operating point at two loads into 10 pF. signoff/pending lists them. signoff labels the figures
+of the regulator's benches "on the schematic", since tumra_refbuf, tumra_pass and tumra_bleed
+have no layout. The netlists it simulates hold tumra_ea and tumra_bias as extracted.
 
 ## Blocks
 
@@ -122,7 +126,7 @@ with a source.
 |---|---|---|---|
 | tumra_bias | spice/tumra_bias.spice | vin vss eco nb_ref nb_ea pb_ea mode_eco mode_full | Weak-inversion beta multiplier with rhigh and a start-up leg, mode-switched mirror legs (designed for IB of 0.1 uA eco, 1.5 uA full at typical), two inverters buffering eco (drawn, `layout/tumra_bias.py`) |
 | tumra_refbuf | spice/tumra_refbuf.spice | vin vss vref fb_ref nb_ref mode_full vrb | 5T OTA in unity gain, tail 4 IB (6 IB in full mode), idles with no DC output current; reservoir at vrb of 4.4 pF hv NMOS gate plus 64 pF cmim switched in by mode_full |
-| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a shunt at vfb designed for about 25 uA with its own level shifter, series limiters on both output devices referenced to vrb across rppd by a Miller-compensated loop with a nulling resistor, parked in eco mode (drawn, `layout/tumra_ea.py`) |
+| tumra_ea | spice/tumra_ea.spice | vin vss vrb vfb nb_ea pb_ea mode_eco mode_full gate | CTA with triode-MOS LCMFB and source inputs, a cmim carrying vfb onto M4's gate, a shunt at vfb designed for about 25 uA with its own level shifter, series limiters on both output devices whose cap falls with temperature (a weak-inversion pair's offset less a tap of vrb, across rppd), parked in eco mode (drawn, `layout/tumra_ea.py`) |
 | tumra_pass | spice/tumra_pass.spice | vin gate vout | sg13_hv_pmos 3.6 mm / 0.4 um in 360 fingers |
 | tumra_bleed | spice/tumra_bleed.spice | vout vss | rhigh, 2.98 uA at 1.2 V at typical (schematic, the model bench's bleed sweep in the CI run of 69d7e4b) |
 | tumra_core | spice/tumra.spice | vin vss vref eco vout vfb vrb vrb_ea fb_ref vin_bias | The five blocks and the wire loads between them, with both loops and the bias supply brought out for benches |
@@ -181,11 +185,18 @@ redraws the datasheet plots in `doc/` (about 20 minutes on one core).
 3, 6, 10, 14, 20 and 30 mA in full mode and 0.3, 1 and 3 mA in eco, each with 1 us and 30 mA/us
 edges, into 10, 47 and 100 pF, and writes every case's figures to `runs/plateau_grid.txt`, failures
 included. A case that gives no figure is marked there and makes the target fail once all have run.
-It runs 300 simulations, two at a time (PLATEAU_JOBS). A settled case takes 10 to 45 s of one core
-and an oscillating one 5.5 to 8 minutes. The committed file is the whole grid at 69d7e4b, run
-with PLATEAU_JOBS=7 in 22 minutes (Results above). Its first line says 69d7e4b-dirty, because
-the target then truncated its own tracked output before it read the commit. The target now reads
-the commit first.
+It runs 300 simulations, PLATEAU_JOBS at a time (default two). The committed file is the whole
+grid at 5d94ffd, run with PLATEAU_JOBS=3 in about 30 minutes.
+
+Three more targets record margin runs outside CI, failures included:
+
+- `make cap-sweep` scales the current into the limit diode of the extracted amplifier and runs the
+  deciding plateaus at the cold corners and crossings, and the load steps at the hot corners
+  (`runs/cap_sweep.txt`).
+- `make plateau-crossings` runs the plateau rows' cases at ss, -40 C with bcs passives and at ss,
+  -40 C, 1.5 V (`runs/plateau_crossings.txt`).
+- `make plateau-doubled` runs the slow_cold plateaus with every capacitor on up, down and common
+  doubled in the extracted amplifier (`runs/plateau_doubled.txt`).
 
 ## Benches
 

@@ -59,50 +59,86 @@ reference through 10 kohm. Both share the rest.
 - The error is read as v(vrb) - v(vfb). If its mean from 5 ns after the edge to 25 ns misses
   the intended level by more than 5 %, the bench fails.
 
-ea_step, full mode, CI run of 69d7e4b (amplifier and bias extracted, pass device at 0.4 um):
+ea_step, full mode, CI run of dc2e3a5 (amplifier and bias extracted, pass device at 0.4 um):
 
 | Full mode | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| lag, pull-down / pull-up (ns) | 2.05 / 2.50 | 1.78 / 2.13 | 3.33 / 3.89 | 1.06 / 1.65 | 1.86 / 2.83 |
-| lag on the ramp, down / up (ns) | 2.31 / 2.55 | 2.00 / 2.21 | 3.52 / 3.94 | 1.32 / 1.65 | 2.26 / 2.79 |
-| pull-down at 100 / 150 / 400 mV (uA) | 15.8 / 38.4 / 44.2 | 25.2 / 38.4 / 38.8 | 6.2 / 22.0 / 39.5 | 32.6 / 46.6 / 49.5 | 11.0 / 29.4 / 50.0 |
-| pull-up at 100 / 150 / 400 mV (uA) | 23.1 / 39.6 / 43.9 | 37.9 / 37.4 / 38.9 | 12.5 / 32.0 / 39.6 | 34.6 / 45.0 / 49.5 | 14.2 / 34.4 / 49.6 |
-| share of the cap at 100 mV, down / up (%) | 35.8 / 52.7 | 64.9 / 97.5 | 15.7 / 31.6 | 65.8 / 69.8 | 21.9 / 28.6 |
-| share of the cap at 150 mV, down / up (%) | 86.8 / 90.2 | 99.0 / 96.3 | 55.6 / 80.8 | 94.2 / 90.9 | 58.9 / 69.2 |
-| largest gate travel (mV) | 331 | 323 | 271 | 372 | 270 |
+| lag, pull-down / pull-up (ns) | 1.64 / 2.32 | 1.30 / 2.02 | 3.14 / 3.73 | 0.64 / 1.47 | 1.69 / 2.70 |
+| lag on the ramp, down / up (ns) | 1.88 / 2.34 | 1.52 / 2.03 | 3.35 / 3.79 | 0.61 / 1.31 | 2.08 / 2.65 |
+| pull-down at 100 / 150 / 400 mV (uA) | 13.6 / 26.2 / 29.0 | 16.6 / 20.7 / 21.0 | 6.2 / 21.8 / 38.8 | 15.0 / 17.5 / 18.9 | 10.4 / 26.2 / 39.8 |
+| pull-up at 100 / 150 / 400 mV (uA) | 18.6 / 26.4 / 30.1 | 20.8 / 20.8 / 22.4 | 12.4 / 31.6 / 39.5 | 14.9 / 17.4 / 20.5 | 13.4 / 29.8 / 40.6 |
+| share of the cap at 100 mV, down / up (%) | 47.0 / 61.9 | 79.2 / 92.7 | 16.0 / 31.5 | 79.0 / 72.8 | 26.1 / 33.0 |
+| share of the cap at 150 mV, down / up (%) | 90.1 / 87.8 | 98.6 / 92.8 | 56.2 / 80.1 | 92.2 / 84.6 | 65.8 / 73.5 |
+| largest gate travel (mV) | 216 | 186 | 263 | 138 | 206 |
 
-ea_alone, full mode, CI run of 69d7e4b (amplifier and bias extracted):
+The cap's mismatch spread over 30 samples (sigma over mean, down / up) is 0.0350 / 0.0344 at
+slow_cold and 0.0185 / 0.0194 at slow_hot, and its mean plus 3 sigma at slow_cold is 23.3 /
+24.8 uA, its mean less 3 sigma at slow_hot 36.7 uA (pull-down), from the same run.
+
+ea_alone, full mode, CI run of dc2e3a5 (amplifier and bias extracted):
 
 | Full mode | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| lag, pull-down / pull-up (ns) | 2.02 / 2.49 | 1.70 / 2.14 | 3.24 / 3.88 | 1.06 / 1.63 | 1.86 / 2.77 |
-| cap, pull-down / pull-up (uA) | 44.3 / 44.0 | 38.9 / 38.9 | 39.6 / 39.6 | 49.5 / 49.4 | 50.0 / 49.5 |
-| share of the cap at 100 mV, down / up (%) | 36.9 / 52.2 | 67.7 / 97.4 | 16.7 / 30.8 | 64.6 / 71.3 | 21.4 / 29.9 |
-| share of the cap at 150 mV, down / up (%) | 87.6 / 90.1 | 99.1 / 96.3 | 58.3 / 80.2 | 94.1 / 91.2 | 58.6 / 70.6 |
+| lag, pull-down / pull-up (ns) | 1.60 / 2.32 | 1.26 / 2.04 | 3.05 / 3.74 | 0.64 / 1.44 | 1.69 / 2.64 |
+| cap, pull-down / pull-up (uA) | 29.1 / 30.1 | 21.0 / 22.4 | 38.8 / 39.5 | 19.0 / 20.5 | 39.9 / 40.6 |
+| share of the cap at 100 mV, down / up (%) | 48.2 / 61.5 | 80.9 / 92.6 | 17.1 / 30.7 | 78.5 / 73.2 | 25.4 / 34.3 |
+| share of the cap at 150 mV, down / up (%) | 90.5 / 87.7 | 98.7 / 92.8 | 58.9 / 79.6 | 92.1 / 84.9 | 65.4 / 74.6 |
 
-Against these rows the amplifier misses its lag at slow_hot, the 40 to 45 uA cap window at the
-slow and fast corners, and the 90 % sharp-knee limit on the pull-up at slow_cold. signoff/pending
-lists each miss.
+Against these rows the amplifier misses its lag at slow_hot, the 90 % sharp-knee limit on the
+pull-up at slow_cold, and the cap's spread at slow_cold, and ea_alone's ea_cap_edge_up reads
+25.17 uA against 25.1 uA there. signoff/pending lists each miss.
 
-The caps read 1 to 3 uA higher than on the earlier bench, which held the gate with a source and
-read the current from 30 to 60 ns (41.7 / 43.1 uA at typical in the CI run of aa981a6). The
-limiter's current is still falling in the first tens of nanoseconds, and the later window cannot
-be kept with a real gate that moves 0.27 to 0.37 V in 25 ns. Eco mode is not run on these
-benches, since their rows are full-mode only.
+Eco mode is not run on these benches, since their rows are full-mode only.
 
 ## Output-current cap
 
-A small loop holds vrb across 600 kohm of rppd. An NMOS pair senses vrb with its gate through a
-1 us filter (rhigh and cmim), so the reference buffer, which idles at no output current, never
-supplies it, and vrb's sag in a step does not move the cap. A PMOS copy of the 2 uA feeds the
-limit diode. In eco mode the resistor is switched out and two pb_ea units feed the diode.
+The cap falls with temperature, because the knee's width scales with n UT and a flat cap made
+the amplifier a relay at slow_cold (doc/failures.md). It is set by a current into the limit
+diode (36 units of 2u/1u, six in series six times), which the limiter units on M5 and M8 copy.
 
-The loop is compensated by a Miller capacitor across the source device, with 100 kohm of rppd
-in series. The source device's 1/gm is 11 to 25 kohm over the corners, so the capacitor's zero
-stays in the left half plane even at fast_hot, where the pair's tail follows IB up 2.5 times.
-In eco mode xswconvpark holds conv_gate at vin, so the loop is parked with its copy device off.
-limit_loop gives 65.7 deg (fast_hot) to 86.6 deg (slow_cold) in full mode, and conv_gate sits
-0.10 to 0.47 mV below vin in eco mode (CI run of 69d7e4b).
+    I_cap = 4 (n UT ln 24 - V_tap) / R_cref,   V_tap = vrb R_tap / (R_conv + R_tap)
 
-rppd moves -10 % (wcs) to +10 % (bcs) over the corners, which is wider than the 40 to 45 uA
-window, so the slow corners sit below it and the fast corners above it (tables above).
+- A weak-inversion PMOS pair (2 and 8 units of 10u/4u) on a 6:1 NMOS mirror runs at a density
+  ratio of 24. Its tail is IB/8 from pb_ea, so it needs no start-up.
+- A gain device and a PMOS source close the loop, which holds the pair's offset across
+  R_cref (139 kohm of rppd) from ptat to cap_tap. Four copies of the source feed the diode.
+- cap_tap is the tap of the flat reference's string, 72 kohm of rppd (R_tap) under 1.13 Mohm of
+  rhigh (R_conv). Its share of vrb rises with temperature and at the low resistor corners, so
+  the cap falls about 1.8 times from 125 to -40 C and holds over the resistor corners. The
+  reference's own current also flows through R_tap, which lifts V_tap by a few mV and softens
+  the law a little.
+
+The flat reference keeps its loop, which now only sets the tap. An NMOS pair senses vrb through
+a 1 us filter (rhigh and cmim) and a PMOS source drives the string, so no string current returns
+through vrb, and vrb's sag in a step does not move the cap. The string now ends in xswconv, which opens it in eco mode.
+The loop is compensated by a Miller capacitor across the source device with 100 kohm of rppd in
+series. The regulator's output current limit, not yet built, is to take a flat reference of its
+own, as the design review's Revision 4 review (R20) asks.
+
+In eco mode xswcrefpark holds cref_gate at vin, so the copy carries nothing, and two pb_ea units
+feed the diode as before. xswcrefgain opens the gain branch, xswptatpin holds ptat, and with it
+the string and the tap, at vss, and xswcrefoff holds cref_out on a replica of the gain device (an
+eighth of its W/L), which the pair's larger side feeds from the IB/8 tail. The park sits 40 to
+125 mV below the full-mode level. After a change to full mode the loop then restarts within
+about 2 us, where it took up to 25 us when cref_out was held at vss, but its copy overshoots for
+a few microseconds while the tap comes up (doc/failures.md). xswconvpark parks the flat loop.
+
+At typical in full mode the reference draws about 0.8 uA (its IB/8 tail, the gain branch and the
+source) besides the 1.2 uA copy into the diode, and the flat loop no longer feeds the diode.
+The quiescent bench at typical on the schematic reads 57.17 uA in full mode and 6.809 uA in eco
+mode, where the review's operating point of 3241d9c gave 58.43 and 6.797 uA (design review,
+Revision 4). With the drawn cells extracted the CI run of dc2e3a5 reads 57.3 and 6.81 uA. That
+leaves more than the 1.4 and 1.0 uA that the current limit and the trim need.
+
+| Row | Bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| cap reference margin (deg) | cap_loop | 75.5 | 80.8 | 75.0 | 73.9 | 63.6 |
+| flat reference margin (deg) | limit_loop | 61.9 | 68.7 | 56.0 | 66.1 | 53.3 |
+
+Both from the CI run of dc2e3a5, full mode. In eco mode cref_gate sits within 0.001 mV of vin
+and conv_gate within 0.6 mV.
+
+The rows on the cap sit where it binds: its mean less 3 sigma at least 36 uA at slow_hot
+(undershoot_10p needs it), at most 58 uA at fast_hot (ea_knee_soft_down and ea_knee_soft_up stay
+at 50 %), its mean plus 3 sigma at most the sweep's edge at slow_cold (24.4 / 25.1 uA), and a
+3 sigma spread within 10 % at slow_hot and slow_cold, each over 30 mismatch samples.

@@ -459,9 +459,10 @@ removes it at exit. With that, eight rounds of four scripts started together all
 
 ## Large-signal limit cycle after a load step at slow_cold
 
-Not fixed. At slow_cold, full mode, a step from bleed-only load to 1 to 14 mA leaves vout
+Fixed by an output-current cap that falls with temperature (section "Limit cycle at slow_cold
+against a flat output-current cap", below). At slow_cold, full mode, a step from bleed-only load to 1 to 14 mA leaves vout
 swinging about 300 mV peak to peak at 13 to 23.5 MHz for the whole plateau, with its mean about
-110 mV low (figures in `signoff/pending`). The other corners settle. The small-signal margin at the same load is above 60 deg, so this is a stable
+110 mV low (CI run of 69d7e4b). The other corners settle. The small-signal margin at the same load is above 60 deg, so this is a stable
 limit cycle beside a stable operating point, reached only from the hard excitation of the
 step's undershoot.
 
@@ -600,3 +601,172 @@ The gate now drives the pass device through a zero-volt source that reads the cu
 idle level comes through 150 kohm (about 1 us), and vfb comes from its own source through
 20 ohm. The events hold 30 ns, so that the gate moves at most about 0.35 V, and the error is
 read from the nodes. The figures moved by at most 0.3 ns and 3 uA, and the same rows stay open.
+
+## Limit cycle at slow_cold against a flat output-current cap
+
+The large-signal limit cycle at slow_cold (above) came from the amplifier, not from its
+wiring alone. On 3241d9c, a 30 mA/us step from bleed-only load to 3 mA into 100 pF in full
+mode cycled on the schematic amplifier (324.4 mV peak to peak, mean 94.5 mV low) and on the
+extracted one (352.1 mV, mean 116.2 mV low). Both figures are from `signoff sim
+signoff/tumra.toml plateau --corner slow_cold --at level=3m --at cload=100p --at fast=1 --at
+eco=0`, with and without `--schematic`, on a work tree at 3241d9c.
+
+The cause is the knee. Each output device's current grows exponentially with the error, with
+a slope set by n UT, so the amplifier reaches its cap within fewer millivolts of error when
+cold. A cap that is flat over temperature then makes a sharper relay at -40 C than at 125 C,
+and the loop cannot damp it at slow_cold. The cap has to fall with temperature, and the hot
+end is held up by the 10 pF undershoot at slow_hot.
+
+### Sweep
+
+`make cap-sweep` scales the width of the copy device that feeds the limit diode on the
+extracted amplifier of b87fff5 (flat cap), and runs the deciding plateaus (3 mA at 30 mA/us and
+6 mA with 1 us edges, into 47 and 100 pF) at the cold corners and the 10 and 100 pF load steps at
+the hot ones (runs/cap_sweep.txt). Its first line was corrected by hand after the run to name
+b87fff5, the commit whose design it ran. As written by the target it named another
+description.
+
+| Corner | Largest cap that settles, down / up (uA) | Smallest cap that cycles, down / up (uA) | Worst ripple there (mV) |
+|---|---|---|---|
+| slow_cold | 24.4 / 25.1 (0.59) | 26.9 / 27.5 (0.66) | 264.8 |
+| ss, -40 C, bcs passives | 23.0 / 23.9 (0.45) | 26.0 / 26.9 (0.52) | 238.1 |
+| ss, -40 C, 1.5 V | none down to 19.5 / 19.8 (0.45) | 19.5 / 19.8 (0.45) | 376.4 |
+
+| Scale | slow_hot cap down (uA) | slow_hot undershoot, 10 / 100 pF (mV) | fast_hot cap down / up (uA) | fast_hot undershoot, 10 / 100 pF (mV) |
+|---|---|---|---|---|
+| 0.9 | 36.0 | 348.6 / 277.3 | 45.6 / 45.5 | 233.8 / 210.1 |
+| 1.0 | 39.5 | 337.4 / 266.5 | 50.0 / 49.6 | 227.2 / 205.0 |
+| 1.1 | 42.8 | 326.8 / 259.9 | 54.4 / 53.7 | 224.0 / 201.7 |
+| 1.2 | 46.1 | 318.6 / 254.4 | 58.7 / 57.5 | 221.3 / 198.8 |
+
+The 1.5 V crossing lies below the specification's 1.6 V supply. There the pull-down reaches
+105 to 106 % of its cap at 100 mV of error at every scale, so the knee stays sharp however low
+the cap is set, and no cap alone settles it.
+
+### Law
+
+The cap reference forces a weak-inversion PMOS pair's offset, less a tap, across rppd:
+
+    I_cap = 4 (n UT ln 24 - V_tap) / R_cref,   V_tap = vrb R_tap / (R_conv + R_tap)
+
+The pair's two sides run at a density ratio of 24 (2 and 8 units on a 6:1 mirror). The tap is
+the flat reference's string, 72 kohm of rppd under 1.13 Mohm of rhigh, so V_tap grows with rppd
+over rhigh. That ratio rises at the low resistor corners and with temperature, which cancels
+R_cref's corner spread and makes the cap fall faster than absolute temperature. R_cref (139 kohm)
+sets the scale, the hot end at about 39 uA. From slow_hot to slow_cold the cap falls 1.84 times
+on the extracted amplifier (38.75 to 21.0 uA, pull-down, signoff sim of ea_step at each corner
+on 7bc944e), which leaves slow_cold 14 % below its edge and the bcs crossing (19.8 / 21.2 uA)
+14 % below the largest cap seen to settle there.
+
+### Spread
+
+The cap's 3 sigma over mean (30 samples, ea_step) must stay within about 10 % at slow_hot and
+slow_cold, since the law leaves about 11 to 14 % between the nominal cap and either end. The
+first law's limit diode of 16 units left the pull-down's spread at 12.5 % at slow_cold, and 36
+units bring both within about 10 %. By hand calculation the reference's 6:1 NMOS mirror is now
+the larger share (design review, case 67).
+
+| Limit diode | 3 sigma / mean at slow_cold, down / up | Run |
+|---|---|---|
+| 16 units of 2u/1u, four in series four times | 12.5 / 10.0 % | signoff sim of ea_step at slow_cold, schematic, on 7b29f99 |
+| 36 units of 2u/1u, six in series six times | 9.5 / 10.2 % | the same on 5d94ffd |
+| the same, extracted | 10.5 / 10.3 % | CI run of dc2e3a5 |
+
+### Core wiring
+
+tumra_ea's core was redrawn with vss shields beside up, down, common, full_up and full_down in
+its channels and columns, so up and down no longer run side by side. The extracted capacitance
+(`python3 tools/net_caps.py` on the pex netlist of each commit, from `signoff run
+signoff/tumra_ea.toml --only pex`):
+
+| Net | 3241d9c total / coupling (fF) | 5d94ffd total / coupling (fF) |
+|---|---|---|
+| up | 40.56 / 25.70 | 35.34 / 14.00 |
+| down | 42.81 / 26.68 | 37.33 / 14.80 |
+| common | 59.51 / 30.10 | 48.61 / 16.90 |
+| full_up | 26.57 / 23.30 | 18.63 / 4.70 |
+| full_down | 24.72 / 19.58 | 19.51 / 4.84 |
+| up to down | 6.98 | 0.70 |
+| sum among the five | 33.99 | 10.94 |
+
+`make plateau-doubled` runs the slow_cold plateaus with every capacitor on up, down and common
+doubled in a copy of the extracted netlist (95 capacitors). On 5d94ffd ten of its eleven cases
+settle, and the step to 3 mA at 30 mA/us into 100 pF cycles at 266.1 mV peak to peak, its mean
+74.0 mV low (runs/plateau_doubled.txt). The undoubled cell settles there, so that case has less
+than twice today's core wiring in hand.
+
+### Result
+
+In the CI run of dc2e3a5 every plateau row is met at every corner: plateau_ripple and
+plateau_ripple_fast read at most 0.003 mV at slow_cold, and the means lie within -12.1 and
++6.8 mV. `make plateau-grid` at 5d94ffd settles every full-mode case at every corner. The cap
+rows read:
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| ea_cap_need, mean less 3 sigma | slow_hot | 36.7 uA | at least 36 |
+| ea_cap_edge_down / up, mean plus 3 sigma | slow_cold | 23.3 / 24.8 uA | at most 24.4 / 25.1 |
+| ea_cap_bound_down / up | fast_hot | 39.8 / 40.6 uA | at most 58 |
+| ea_cap_spread_down / up, sigma over mean | slow_cold | 0.0350 / 0.0344 | at most 0.0333 (missed) |
+| ea_cap_spread_down / up, sigma over mean | slow_hot | 0.0185 / 0.0194 | at most 0.0333 |
+
+The lower cap costs undershoot where it was high before: 223 mV at typical and 212 mV at
+fast_cold into 100 pF (189 and 137 mV in the CI run of 69d7e4b), and 342 mV into 10 pF at
+slow_hot (337 mV). ea_knee_sharp_up at slow_cold fell from 97.5 to 92.7 %, still above its
+90 %, and the lag at slow_hot from 3.33 / 3.89 to 3.14 / 3.73 ns with the redrawn core. At
+ss, -40 C, 1.5 V, below the specified supply, the plateaus still cycle at every cap
+(runs/cap_sweep.txt and runs/plateau_crossings.txt), since the pull-down's knee stays past
+100 % there.
+
+## Cap reference slow to restart after a change to full mode
+
+In eco mode the cap reference is parked: cref_gate at vin, so that its copy carries nothing, and
+the gain device held off by cref_out at vss. After a change to full mode the pair had to slew
+cref_out and its 1 pF up to the gain device's threshold from a fraction of its IB/8 tail. The
+copy reached 90 % of its current 25.3 us after the change at slow_cold and 10.8 us at typical,
+against 0.7 us for the flat reference of 3241d9c, and until then the limit diode had no current,
+so neither output device could drive the gate. A 3 to 30 mA step 10 us after the change at
+slow_cold took vout below 0 V (the review's scratch decks on tumra_core, schematic, design
+review case 65).
+
+Fix: in eco mode cref_out is held on a replica of the gain device (1u/8u, an eighth of its W/L),
+a switch opens the gain branch, so that the replica's level cannot draw current through the
+parked gate, and another holds ptat at vss. ptat's hold ties the string and the tap to vss, and
+the pair's larger side then carries most of its IB/8 tail into the replica. The first cut
+(34ded98) fed the replica from its own IB/8 source, left ptat and the string floating in eco
+mode, and had a 1u/12u replica. Its review found that the pair's share into the park then
+depended on where ptat was left, and that 12 um lies beyond the model's length range (design
+review, cases 72 and 75). Its CI run then found no operating point in 4 of the 300 dc_error
+runs at slow_cold in eco mode and in limit_loop's eco run there, and the stability bench took
+about 890 s for each eco run at slow_cold. A scratch copy of the failing dc_error deck with ptat
+held at vss converged at every load (not committed). The park sits 40 to 125 mV below the gain
+device's full-mode level over the corners, so the copy still starts from zero. On the same deck
+with the cells of the fix (start in full mode at 3 mA, eco from 101 to 201 us, a 3 to 30 mA step
+at 210 us, 100 pF, schematic, not committed):
+
+| Corner | Park below full-mode level (mV) | Copy at 90 % after the change (us) | Copy's peak against its level 7 us later | vout's minimum after the step (V) |
+|---|---|---|---|---|
+| typical | 84 | 0.59 | 2.77 times | 1.108 |
+| slow_cold | 82 | 1.31 | 2.19 times | 1.113 |
+| slow_hot | 124 | 0.69 | 1.84 times | 1.077 |
+| fast_cold | 40 | 0.31 | 6.33 times | 1.135 |
+| fast_hot | 72 | 0.07 | 3.60 times | 1.106 |
+
+Two things remain for the mode-change work. For the first 0.1 to 1.3 us after the change the
+copy is still near zero, so a load step then is not held. And the copy overshoots for about 3 to
+5 us. The tap starts at vss and waits about 1.3 us (typical) for the flat loop to restart, and
+in that time the cap loop settles where it would with no tap, 2.9 times its level at typical by
+hand calculation. It then comes down slowly, since the pair can pull current out of cref_out
+only through its 6:1 mirror (design review, case 76). At slow_cold the peak cap is then about
+45 uA, well above the edge. After a start-up in eco mode the park needs about 60 us (typical)
+to charge from the pair's share, and a change to full mode within that time restarts as slowly
+as before (design review, cases 74 and 77). The quiescent bench at
+typical on the schematic reads 6.809 uA in eco mode.
+
+## Stability bench without an operating point at 1.5 V, eco mode
+
+At ss, -40 C, 1.5 V the stability bench found no operating point at 2 of its 23 loads in eco
+mode into 10 pF (make crossings on 5d94ffd). Newton's method, gmin and source stepping failed,
+and the transient fallback stopped with a timestep too small, so phase_margin has no figure
+there. The same crossing converged at f8cd7eb. The cause has not been traced. The CI corners
+converge (CI run of dc2e3a5), and the crossing is listed in signoff/pending.
