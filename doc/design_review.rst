@@ -856,8 +856,8 @@ LVS and no extracted slow_hot load step.
        spread row.
      - minor
      - Open. The spread rows miss at slow_cold by a little (10.5 and 10.3 % at 3 sigma on
-       dc2e3a5) and are met at slow_hot. A larger mirror is left for a later change of the
-       reference.
+       dc2e3a5) and are met at slow_hot. A mirror of four times the area left the schematic
+       spread as it was (doc/failures.md), so the mirror is not the larger share.
      - ea_cap_spread_down and ea_cap_spread_up; runs/crossings.txt; signoff/pending
        (crossings).
    * - 68

@@ -663,14 +663,23 @@ on 7bc944e), which leaves slow_cold 14 % below its edge and the bcs crossing (19
 The cap's 3 sigma over mean (30 samples, ea_step) must stay within about 10 % at slow_hot and
 slow_cold, since the law leaves about 11 to 14 % between the nominal cap and either end. The
 first law's limit diode of 16 units left the pull-down's spread at 12.5 % at slow_cold, and 36
-units bring both within about 10 %. By hand calculation the reference's 6:1 NMOS mirror is now
-the larger share (design review, case 67).
+units bring both to about 10 %. By hand calculation the reference's 6:1 NMOS mirror was then the
+larger share (design review, case 67), which the third attempt below did not bear out.
 
 | Limit diode | 3 sigma / mean at slow_cold, down / up | Run |
 |---|---|---|
 | 16 units of 2u/1u, four in series four times | 12.5 / 10.0 % | signoff sim of ea_step at slow_cold, schematic, on 7b29f99 |
 | 36 units of 2u/1u, six in series six times | 9.5 / 10.2 % | the same on 5d94ffd |
 | the same, extracted | 10.5 / 10.3 % | CI run of dc2e3a5 |
+| the same, schematic | 9.5 / 10.2 % | signoff sim of ea_step at slow_cold, schematic, on d7a28ad |
+| the same, with the reference's 6:1 mirror at four times its area (each unit two 24u/6u in series) | 9.6 / 10.3 % | the same on a scratch copy of d7a28ad, not committed |
+
+The third row shows that the mirror is not the larger share after all, so that change was not
+kept. The spread does not come from the wiring either (schematic and extracted agree within a
+point), and it is a matter of temperature: at slow_hot it is 5.6 / 5.8 % (CI run of dc2e3a5).
+The law divides every offset of the pair, the mirror and the diode against the limiters by the
+voltage left across R_cref, about 100 mV at slow_hot but about 50 mV at slow_cold, where the tap
+takes most of the pair's offset. The spread rows stay open at slow_cold.
 
 ### Core wiring
 
