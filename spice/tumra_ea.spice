@@ -106,7 +106,7 @@ xrnull conv_null conv vss rppd w=0.5u l=48u b=3
 
 * CAP REFERENCE
 * The pair's offset n UT ln(24), less the tap, across rppd, copied four times into the limit diode.
-* The cap falls about 1.9 times from 125 to -40 C and holds over the resistor corners.
+* The cap falls about 1.8 times from 125 to -40 C and holds over the resistor corners.
 * IB/8 tail
 xmcreftail cref_tail pb_ea vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 and 8 units of 10u/4u, weak inversion, sized for offset. Wells at vin lift the sources,
@@ -118,6 +118,7 @@ xmcrefla cref_diode cref_diode vss vss sg13_hv_nmos w=72u l=6u ng=6 as=16.32p ad
 xmcreflb cref_out cref_diode vss vss sg13_hv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * dominant pole, 1 pF
 xccref cref_out vss cap_cmim w=26u l=26u
+* gain device at the source's current, 2u/2u
 xmcrefgain cref_gate cref_out cref_gsrc vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4u/8u units, about 0.2 V of overdrive for matching: diode, source and four for the copy
 xmcrefdiode cref_gate cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -125,7 +126,8 @@ xmcrefsrc ptat cref_gate vin vin sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p p
 xmcrefcopy limit cref_gate vin vin sg13_hv_pmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * 139 kohm sets the scale: about 40 uA at slow_hot
 xrcref ptat cap_tap vss rppd w=0.5u l=45.5u b=5
-* eco mode: gate parked at vin and the gain branch open
+* eco mode: gate parked at vin and the gain branch open. 2u/0.5u as xswlimeco, against at most
+* 0.5 uA in the gain branch.
 xswcrefpark cref_gate mode_full vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswcrefgain cref_gsrc mode_full vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Eco mode: ptat held at vss, which ties the string and the tap to vss, and the pair's larger side
