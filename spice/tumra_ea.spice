@@ -134,6 +134,7 @@ xswcrefgain cref_gsrc mode_full vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p a
 * then carries most of the tail into cref_out. cref_out rests on a replica of the gain device,
 * 1/8 of its W/L, 40 to 125 mV below its full-mode level, so that the loop restarts within about
 * 2 us of a change to full mode. Held at vss, cref_out took up to 25 us to slew its 1 pF.
+* 2u/0.5u switches as above: xswptatpin carries no current, xswcrefoff the IB/8 tail.
 xswptatpin ptat mode_eco vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswcrefoff cref_out mode_eco cref_park vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcrefrep cref_park cref_park vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

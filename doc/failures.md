@@ -779,3 +779,19 @@ mode into 10 pF (make crossings on 5d94ffd). Newton's method, gmin and source st
 and the transient fallback stopped with a timestep too small, so phase_margin has no figure
 there. The same crossing converged at f8cd7eb. The cause has not been traced. The CI corners
 converge (CI run of dc2e3a5), and the crossing is listed in signoff/pending.
+
+## Crossing record without the loop benches' environment
+
+`make crossings` depended only on the layouts, while cap_loop, limit_loop and replica_loop run
+their measurement from build/venv. In a fresh clone the two cap_loop crossings added this
+session would have exited with no figure. The venv was built by hand in the clone before they
+ran (runs/crossings.txt at 5d94ffd has their figures), and the target now depends on the venv
+(50380e4).
+
+## Eco park devices beyond the tap strips
+
+The first layout of the eco park put its switch and replica at the end of the cap reference's
+NMOS row and the replica in the flat reference's pair row, and the script stopped with rows
+reaching x = 123.8 and 119.6 um against the strips' 109 um. The park's NMOS devices now have a
+row of their own between the reference resistors and the capacitors (cap_park in
+layout/tumra_ea.py). DRC, LVS and the rule script pass on it, and the cell stays 116 um wide.
