@@ -997,3 +997,19 @@ Found sound in that review: the pair's split with ptat at vss (fixed by geometry
 the park by about 0.1 mV), no floating node in eco mode, xswptatpin's off leakage in full mode at
 125 C (0.2 to 0.7 % of the cap, on the safe side), both transitions, the eco current and the
 replica's length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 79
+     - In runs of 6feddef outside the rows, some mismatch samples exceed 350 mV on the 10 pF
+       step, full mode oscillates below 1.6 V at cold and eco line steps exceed 100 mV.
+     - minor
+     - Datasheet known limits.
+     - No bench.

@@ -136,7 +136,7 @@ have no layout. The netlists it simulates hold tumra_ea and tumra_bias as extrac
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| vin | supply | 1.6 to 2.5 V (1.5 V for the low-line row) | input rail |
+| vin | supply | 1.6 to 2.5 V (1.5 V only for the low-line row, at 30 mA in full mode) | input rail |
 | vss | ground | 0 V | ground and substrate |
 | vref | input | 1.2 V | reference from the SoC, gate load only |
 | eco | input | 0 or vin, static | high selects eco mode |

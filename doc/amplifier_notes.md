@@ -139,6 +139,7 @@ Both from the CI run of dc2e3a5, full mode. In eco mode cref_gate sits within 0.
 and conv_gate within 0.6 mV.
 
 The rows on the cap sit where it binds: its mean less 3 sigma at least 36 uA at slow_hot
-(undershoot_10p needs it), at most 58 uA at fast_hot (ea_knee_soft_down and ea_knee_soft_up stay
-at 50 %), its mean plus 3 sigma at most the sweep's edge at slow_cold (24.4 / 25.1 uA), and a
-3 sigma spread within 10 % at slow_hot and slow_cold, each over 30 mismatch samples.
+(undershoot_10p needs it nominally; with mismatch that step still exceeds 350 mV on some
+samples), at most 58 uA at fast_hot (ea_knee_soft_down and ea_knee_soft_up stay at 50 %), its
+mean plus 3 sigma at most the sweep's edge at slow_cold (24.4 / 25.1 uA), and a 3 sigma spread
+within 10 % at slow_hot and slow_cold, each over 30 mismatch samples.
